@@ -1,0 +1,22 @@
+"""The schematic writer: every device size in a written netlist equals the cell's parameters."""
+
+import re
+
+import pytest
+
+from wicpa import schematic
+from wicpa.cells import PRIMITIVE_CELLS
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVE_CELLS))
+def test_netlist_sizes_equal_parameters(name, tmp_path):
+    kind, p = PRIMITIVE_CELLS[name]
+    text = schematic.write(name, kind, p, tmp_path).read_text()
+    assert re.search(rf"^\.subckt {name} D G S B$", text, re.M)
+    devices = re.findall(r"^X\S+ D G S B (\S+) w=(\S+) l=(\S+) m=(\d+)$", text, re.M)
+    assert devices == [(f"sky130_fd_pr__{p['device']}", f"{p['w_um']:g}", f"{p['l_um']:g}", str(p["nf"]))]
+
+
+def test_unknown_device_fails(tmp_path):
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
+        schematic.write("x", "SwitchArray", {"device": "nokit", "w_um": 5, "l_um": 0.15, "nf": 2}, tmp_path)

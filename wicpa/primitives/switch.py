@@ -1,0 +1,203 @@
+"""SwitchArray: a multi-finger nfet on one shared diffusion.
+
+    nf gate fingers run vertically over one diffusion of height w; the nf + 1
+    diffusion strips alternate source, drain, source, ..., so both end strips are
+    sources (nf even).  Every strip has a column of contacts, li and mcon, and a
+    metal1 finger: drain fingers rise to the drain comb above the array, source
+    fingers fall to the source comb below it.  The gate fingers join a poly strap
+    at the top and at the bottom; li over each strap runs out to a metal1 rail on
+    each side, so both straps and both rails are the one gate net G.  Below the
+    source comb, a p-tap strip of the array's own is the body B (until the guard
+    rings of the stage exist).
+
+    Ports (labels on metal1): D, G, S, B.  Sizes in um at the interface, nm inside.
+"""
+
+from dataclasses import dataclass
+
+from wicpa import tech
+from wicpa.tcl import Cell
+
+
+class SizeError(ValueError):
+    pass
+
+
+def _nm(um: float, what: str) -> int:
+    nm = um * 1000.0
+    if not tech.on_grid(nm):
+        raise SizeError(f"{what} = {um} um is off the {tech.GRID} nm grid (x.1b)")
+    return int(round(nm))
+
+
+@dataclass(frozen=True)
+class SwitchArray:
+    device: str
+    w_um: float          # finger width
+    l_um: float          # gate length
+    nf: int              # fingers, even: both end strips are sources
+    comb_um: float = 1.0  # height of the drain and source combs (metal1)
+
+    def __post_init__(self):
+        if self.device not in tech.DEVICES:
+            raise SizeError(f"unknown device '{self.device}': wicpa draws {', '.join(tech.DEVICES)}")
+        d = tech.DEVICES[self.device]
+        if not isinstance(self.nf, int) or self.nf < 1:
+            raise SizeError(f"nf = {self.nf}: at least 1 finger")
+        if self.nf % 2:
+            raise SizeError(f"nf = {self.nf}: the array needs an even nf, so that both end strips are sources")
+        if self.w_um * 1000 < d["w_min"] - 1e-6:
+            raise SizeError(f"w = {self.w_um} um is under {self.device}'s minimum {d['w_min'] / 1000} um (diff/tap.2)")
+        if self.l_um * 1000 < d["l_min"] - 1e-6:
+            rule = "poly.13" if d["l_min"] == tech.MVGATE_L else "poly.1a"
+            raise SizeError(f"l = {self.l_um} um is under {self.device}'s minimum {d['l_min'] / 1000} um ({rule})")
+        if self.comb_um * 1000 < tech.M1_W - 1e-6:
+            raise SizeError(f"comb = {self.comb_um} um is under metal1's minimum width {tech.M1_W / 1000} um (m1.1)")
+        w, l, comb = _nm(self.w_um, "w"), _nm(self.l_um, "l"), _nm(self.comb_um, "comb")
+        object.__setattr__(self, "_w", w)
+        object.__setattr__(self, "_l", l)
+        object.__setattr__(self, "_comb", comb)
+
+    # ---- derived sizes, nm
+    @property
+    def sd_nm(self) -> int:
+        """Inner source/drain strip: contact plus its spacing to both gates (licon.1, licon.11)."""
+        return 2 * tech.LICON_GATE_SP + tech.LICON
+
+    @property
+    def end_nm(self) -> int:
+        """End strip: spacing to gate, contact, diffusion enclosure (licon.11, licon.1, licon.5c); >= poly.7."""
+        return max(tech.LICON_GATE_SP + tech.LICON + tech.DIFF_ENC_LICON_1D, tech.DIFF_EXT_GATE)
+
+    @property
+    def pitch_nm(self) -> int:
+        return self._l + self.sd_nm
+
+    def gate_x(self, i: int) -> tuple[int, int]:
+        x0 = self.end_nm + i * self.pitch_nm
+        return x0, x0 + self._l
+
+    def contact_x(self, j: int) -> tuple[int, int]:
+        """Contact column of strip j (0..nf); strip j is a source when j is even."""
+        if j == 0:
+            x0 = self.end_nm - tech.LICON_GATE_SP - tech.LICON
+        else:
+            x0 = self.gate_x(j - 1)[1] + tech.LICON_GATE_SP
+        return x0, x0 + tech.LICON
+
+    @property
+    def diff_x1(self) -> int:
+        return self.gate_x(self.nf - 1)[1] + self.end_nm
+
+    def contact_rows(self) -> list[int]:
+        """y of the lower edge of each diffusion contact in a strip."""
+        enc = tech.DIFF_ENC_LICON_1D
+        return self._row(enc, self._w - enc, tech.LICON, tech.LICON_SP)
+
+    @staticmethod
+    def _row(a: int, b: int, size: int, space: int) -> list[int]:
+        """Lower edges of as many cuts of SIZE at SPACE as fit in [a, b], centred."""
+        step = size + space
+        n = (b - a + space) // step
+        span = n * size + (n - 1) * space
+        start = a + tech.snap((b - a - span) / 2)
+        return [start + k * step for k in range(n)]
+
+    def draw(self, name: str) -> Cell:
+        d = tech.DEVICES[self.device]
+        c = Cell(name)
+        w, nf = self._w, self.nf
+        xd = self.diff_x1
+
+        # diffusion, gates, contacts
+        c.paint(d["diff"], 0, 0, xd, w)
+        for i in range(nf):
+            x0, x1 = self.gate_x(i)
+            c.paint(d["fet"], x0, 0, x1, w)
+        rows = self.contact_rows()
+        li_y0 = rows[0] - tech.LI_ENC_LICON_1D
+        li_y1 = rows[-1] + tech.LICON + tech.LI_ENC_LICON_1D
+        mrows = self._row(li_y0, li_y1, tech.MCON, tech.MCON_SP)
+        m_lo = mrows[0] - tech.M1_ENC_MCON_1D
+        m_hi = mrows[-1] + tech.MCON + tech.M1_ENC_MCON_1D
+
+        # gate straps: poly bar at top and bottom, li over poly contacts, li out to the rails
+        gap = max(tech.POLY_EXT_GATE, tech.PCON_DIFF_SP - tech.POLY_ENC_LICON)
+        strap_h = tech.LICON + 2 * tech.POLY_ENC_LICON
+        top_strap = (w + gap, w + gap + strap_h)
+        bot_strap = (-gap - strap_h, -gap)
+        pc_x = [tech.snap((sum(self.gate_x(i)) - tech.LICON) / 2) for i in range(nf)]
+        sx0 = min(pc_x[0], self.gate_x(0)[0]) - tech.POLY_ENC_LICON_1D
+        sx1 = max(pc_x[-1] + tech.LICON, self.gate_x(nf - 1)[1]) + tech.POLY_ENC_LICON_1D
+
+        # metal1 rails of the gate, outside the outer source fingers
+        cx0 = self.contact_x(0)[0]
+        cxn = self.contact_x(nf)[1]
+        finger_x0 = cx0 - tech.M1_ENC_MCON
+        finger_xn = cxn + tech.M1_ENC_MCON
+        rail_w = tech.MCON + 2 * tech.M1_ENC_MCON
+        rail_l = (finger_x0 - tech.M1_SP - rail_w, finger_x0 - tech.M1_SP)
+        rail_r = (finger_xn + tech.M1_SP, finger_xn + tech.M1_SP + rail_w)
+        mcon_rail_l = rail_l[0] + tech.M1_ENC_MCON
+        mcon_rail_r = rail_r[0] + tech.M1_ENC_MCON
+        li_gx0 = min(mcon_rail_l, sx0)
+        li_gx1 = max(mcon_rail_r + tech.MCON, sx1)
+
+        for (y0, y1) in (top_strap, bot_strap):
+            c.paint(tech.POLY, sx0, y0, sx1, y1)
+            ly0 = y0 + tech.POLY_ENC_LICON
+            c.paint(tech.LI, li_gx0, ly0, li_gx1, ly0 + tech.LICON)
+            for x in pc_x:
+                c.paint(tech.PCON, x, ly0, x + tech.LICON, ly0 + tech.LICON)
+            for x in (mcon_rail_l, mcon_rail_r):
+                c.paint(tech.MCON_T, x, ly0, x + tech.MCON, ly0 + tech.MCON)
+        for i in range(nf):
+            x0, x1 = self.gate_x(i)
+            c.paint(tech.POLY, x0, w, x1, top_strap[0])
+            c.paint(tech.POLY, x0, bot_strap[1], x1, 0)
+        rail_y0 = bot_strap[0] + tech.POLY_ENC_LICON - tech.M1_ENC_MCON_1D
+        rail_y1 = top_strap[0] + tech.POLY_ENC_LICON + tech.MCON + tech.M1_ENC_MCON_1D
+        for (x0, x1) in (rail_l, rail_r):
+            c.paint(tech.M1, x0, rail_y0, x1, rail_y1)
+
+        # combs: drain above the gate rails, source below them
+        drain_y0 = max(m_hi, rail_y1) + tech.M1_SP
+        source_y1 = min(m_lo, rail_y0) - tech.M1_SP
+        drain_comb = (self.contact_x(1)[0] - tech.M1_ENC_MCON, drain_y0,
+                      self.contact_x(nf - 1)[1] + tech.M1_ENC_MCON, drain_y0 + self._comb)
+        source_comb = (finger_x0, source_y1 - self._comb, finger_xn, source_y1)
+        c.paint(tech.M1, *drain_comb)
+        c.paint(tech.M1, *source_comb)
+
+        for j in range(nf + 1):
+            x0, x1 = self.contact_x(j)
+            for y in rows:
+                c.paint(d["diffc"], x0, y, x1, y + tech.LICON)
+            c.paint(tech.LI, x0, li_y0, x1, li_y1)
+            for y in mrows:
+                c.paint(tech.MCON_T, x0, y, x1, y + tech.MCON)
+            fx0, fx1 = x0 - tech.M1_ENC_MCON, x1 + tech.M1_ENC_MCON
+            if j % 2:   # drain
+                c.paint(tech.M1, fx0, m_lo, fx1, drain_comb[3])
+            else:       # source
+                c.paint(tech.M1, fx0, source_comb[1], fx1, m_hi)
+
+        # body: a p-tap strip below the source comb, li, mcon and metal1
+        ty = source_comb[1] - tech.M1_SP - tech.M1_ENC_MCON - tech.MCON   # contact row
+        tap_x0, tap_x1 = rail_l[0], rail_r[1]
+        c.paint(d["tap"], tap_x0, ty - tech.TAP_ENC_LICON_1D, tap_x1, ty + tech.LICON + tech.TAP_ENC_LICON_1D)
+        tx0, tx1 = tap_x0 + tech.TAP_ENC_LICON_1D, tap_x1 - tech.TAP_ENC_LICON_1D
+        c.paint(tech.LI, tx0, ty, tx1, ty + tech.LICON)
+        for x in self._row(tx0 + tech.LI_ENC_LICON_1D, tx1 - tech.LI_ENC_LICON_1D, tech.LICON, tech.LICON_SP):
+            c.paint(d["tapc"], x, ty, x + tech.LICON, ty + tech.LICON)
+        for x in self._row(tx0 + tech.M1_ENC_MCON_1D, tx1 - tech.M1_ENC_MCON_1D, tech.MCON, tech.MCON_SP):
+            c.paint(tech.MCON_T, x, ty, x + tech.MCON, ty + tech.MCON)
+        tap_m1 = (tx0, ty - tech.M1_ENC_MCON, tx1, ty + tech.MCON + tech.M1_ENC_MCON)
+        c.paint(tech.M1, *tap_m1)
+
+        # ports on metal1
+        c.port("D", tech.M1, *drain_comb)
+        c.port("G", tech.M1, rail_l[0], rail_y0, rail_l[1], rail_y1)
+        c.port("S", tech.M1, *source_comb)
+        c.port("B", tech.M1, *tap_m1)
+        return c

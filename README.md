@@ -1,0 +1,49 @@
+# wicpa
+
+A Python library of SKY130 layout primitives for RF power amplifiers (multi-finger switch
+arrays with shared diffusion and gate straps on both ends; later cascode pairs, cap_mim_m3_1
+arrays, guard rings and power straps), and the power-amplifier blocks built from them. The
+first release is one laid-out class E output stage with its driver at 2.44 GHz into 50 ohm, for
+2.4 GHz sensor-node transmitters on a 1.35-1.65 V rail, -40 to 125 C, signed off over corners
+and mismatch after extraction. The specification is locked in `signoff/classe_stage.limits.toml`
+and `signoff/primitives.limits.toml`.
+
+## What is built today
+
+The foundations and the first primitive, `SwitchArray` (`wicpa/primitives/switch.py`), in four
+signed-off cells: `sw_thin_nf4` and `sw_thin_nf40` (nfet_01v8, 5 um fingers, l 0.15 um),
+`sw_thick_nf4` and `sw_thick_nf48` (nfet_g5v0d10v5, 5 um fingers, l 0.5 um). Everything else
+of the specification (the other primitives, the sizing, the stage, its benches, faults and views)
+is not built yet and stands as a row of `signoff/pending`, which CI prints.
+
+## Tools it needs
+
+Installed on the machine, used where they lie: Magic (layout, extraction), netgen (LVS),
+KLayout (the kit's DRC deck), xschem, ngspice, OpenVAF, and the SKY130 kit at `$PDK_ROOT`
+(`sky130A`). The project's sign-off is the machine's command `signoff`: `signoff run
+signoff/NAME.toml` runs DRC, LVS, extraction and the benches on the extracted netlists at every
+corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means what
+failed is on the pending list, and is not signed off.
+
+## Two commands
+
+    make signoff     # the main job: install, build every layout and netlist, sign them off
+    make test        # install, then the tests (pytest)
+
+Each installs the package and its Python dependencies (numpy, scipy, pytest) on first use.
+`.ci/run` runs both, from a clean clone with an empty HOME, and prints `signoff/pending`.
+
+## Layout of the repository
+
+    wicpa/tech.py         rule values (nm, each with the kit's rule name) and Magic type names
+    wicpa/tcl.py          Magic Tcl writer;  wicpa/magic.py  runs Magic in a run folder
+    wicpa/primitives/     SwitchArray
+    wicpa/cells.py        the primitive cells' parameters
+    wicpa/schematic.py    their SPICE schematics, written apart from the layout path
+    benches/              ngspice decks (switch_ron: on-resistance of the switch arrays)
+    signoff/              signoff configurations, the locked limits, pending
+    docs/review.md        the design review table;  runs/  short reports of runs
+    tests/                pytest; tests/cases own inputs, tests/fixtures files from elsewhere
+
+`build/` holds everything built (Tcl, .mag, GDS, netlists, signoff's runs) and is never
+committed.
