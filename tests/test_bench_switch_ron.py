@@ -2,7 +2,7 @@
 
 The cells and the kit's devices are replaced by resistors between drain and source:
 each bare reference device is 100 ohm a unit (m units in parallel), each cell a known
-resistance, so ron and the wiring share are known by hand.  A swapped ratio or sign,
+resistance, so ron and the wiring share follow from the arithmetic in the comments.  A swapped ratio or sign,
 or a factor of 2, fails.
 """
 

@@ -31,7 +31,8 @@ failed is on the pending list, and is not signed off.
     make test        # install, then the tests (pytest)
 
 Each installs the package and its Python dependencies (numpy, scipy, pytest) on first use.
-`.ci/run` runs both, from a clean clone with an empty HOME, and prints `signoff/pending`.
+`.ci/run` runs the tests, builds every layout and netlist, runs `signoff run` on each
+configuration (from a clean clone, with an empty HOME) and prints `signoff/pending`.
 
 ## Layout of the repository
 
