@@ -2,8 +2,8 @@
 
 The cells and the kit's devices are replaced by resistors between drain and source:
 each bare reference device is 100 ohm a unit (m units in parallel), each cell a known
-resistance, so ron and the wiring share follow from the arithmetic in the comments.  A swapped ratio or sign,
-or a factor of 2, fails.
+resistance, so ron and the wiring share follow from the arithmetic in the comments.
+A swapped ratio or sign, or a factor of 2, fails.
 """
 
 import re
@@ -38,6 +38,7 @@ R1 D S 4
 def run_bench(tmp_path, stubs=STUBS):
     deck = BENCH.read_text().splitlines()
     deck.insert(1, stubs)
+    deck.insert(deck.index(".control") + 1, "set num_threads=1")
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=120)

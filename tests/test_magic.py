@@ -53,3 +53,16 @@ def test_a_good_script_writes_its_outputs(tmp_path):
     c.save(gds="good.gds")
     magic.run(c.script(), tmp_path, ["good.mag", "good.gds"])
     assert "metal1" in (tmp_path / "good.mag").read_text()
+
+
+def test_use_places_a_subcell(tmp_path):
+    child = Cell("child")
+    child.paint("metal1", 0, 0, 1000, 1000)
+    child.save()
+    parent = Cell("parent")
+    parent.use("child", "x1", 2000, 3000)
+    parent.save()
+    magic.run(child.script(), tmp_path, ["child.mag"], name="child")
+    magic.run(parent.script(), tmp_path, ["parent.mag"], name="parent")
+    mag = (tmp_path / "parent.mag").read_text()
+    assert "use child  x1" in mag and "transform 1 0 200 0 1 300" in mag   # 2 um, 3 um in Magic's 10 nm units

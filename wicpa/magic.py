@@ -49,10 +49,9 @@ def run(tcl: str, folder: Path, outputs: list[str], name: str = "run",
     tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-max_lines_of_log:])
     if "WICPA-TCL-ERROR" in proc.stderr or proc.returncode != 0:
         raise MagicError(f"magic failed on {script} (exit {proc.returncode}):\n{tail}")
-    said = COMPLAINTS.findall(proc.stdout + proc.stderr)
+    said = COMPLAINTS.search(proc.stdout + proc.stderr)
     if said:
-        first = COMPLAINTS.search(proc.stdout + proc.stderr)
-        line = (proc.stdout + proc.stderr)[first.start():].splitlines()[0]
+        line = (proc.stdout + proc.stderr)[said.start():].splitlines()[0]
         raise MagicError(f"magic complained on {script}: {line}")
     missing = [out for out in outputs if not (folder / out).is_file()]
     if missing:
