@@ -1,29 +1,37 @@
 # wicpa: every layout and netlist is built from source into build/.
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/classe_stage.toml
 export OMP_NUM_THREADS = 1
 
-.PHONY: all setup layout netlist test signoff clean
+.PHONY: all setup size schematic layout netlist test signoff clean
 
 all: layout netlist
 
-# Installs the package and its Python dependencies (numpy, scipy, pytest) once.
+# Installs the package and pytest once.
 setup: build/.setup
 build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
+size: setup
+	$(PYTHON) -m wicpa.cli size
+
+# Rewrites the committed xschem/classe_*.sch and .sym from the sizing record.
+schematic: size
+	$(PYTHON) -m wicpa.cli schematic
+
 layout: setup
 	$(PYTHON) -m wicpa.cli layout
 
-netlist: setup
+netlist: size
 	$(PYTHON) -m wicpa.cli netlist
 
 test: setup
 	$(PYTHON) -m pytest -q
 
-# The sign-off: only a last line SIGNOFF PASS is signed off.
+# The sign-off: only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means what failed is
+# on signoff/pending.
 signoff: all
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 

@@ -1,31 +1,54 @@
-"""wicpa's command line: `wicpa layout|netlist [CELL ...]` (`size`, `build` and `datasheet` come with the stage)."""
+"""wicpa's command line: `wicpa size|schematic|layout|netlist`."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from wicpa import build
+from wicpa.blocks import classe_stage
 from wicpa.cells import PRIMITIVE_CELLS
 from wicpa.magic import MagicError
 from wicpa.primitives import SizeError
+from wicpa.sizing import SizingError
+from wicpa.sizing import stage
+from wicpa.xschem import XschemError
+
+RECORD = Path("sizing/classe_stage.json")
+BLOCKS = ["classe_stage"]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="wicpa")
-    ap.add_argument("what", choices=["layout", "netlist"])
-    ap.add_argument("cells", nargs="*", help="default: every primitive cell")
+    ap.add_argument("what", choices=["size", "schematic", "layout", "netlist"])
+    ap.add_argument("cells", nargs="*", help="default: every cell")
     ap.add_argument("--build", default="build", help="build folder (default build)")
+    ap.add_argument("--root", default=".", help="project root, for xschem/ (default .)")
     args = ap.parse_args(argv)
-    cells = args.cells or list(PRIMITIVE_CELLS)
-    unknown = [c for c in cells if c not in PRIMITIVE_CELLS]
-    if unknown:
-        print(f"wicpa: unknown cell {', '.join(unknown)}", file=sys.stderr)
-        return 2
-    make = build.layout if args.what == "layout" else build.netlist
+    out = Path(args.build)
+    root = Path(args.root)
     try:
+        if args.what == "size":
+            print(f"wicpa size: {stage.write(stage.size(), out / RECORD)}")
+            return 0
+        if args.what == "schematic":
+            for path in classe_stage.write_schematics(stage.read(out / RECORD), root):
+                print(f"wicpa schematic: {path}")
+            return 0
+        cells = args.cells or (list(PRIMITIVE_CELLS) + (BLOCKS if args.what == "netlist" else []))
+        unknown = [c for c in cells if c not in PRIMITIVE_CELLS and c not in BLOCKS]
+        if unknown:
+            print(f"wicpa: unknown cell {', '.join(unknown)}", file=sys.stderr)
+            return 2
         for cell in cells:
-            print(f"wicpa {args.what}: {make(cell, Path(args.build))}")
-    except (MagicError, SizeError) as err:
+            if cell in BLOCKS:
+                if args.what != "netlist":
+                    print(f"wicpa: {cell} has no layout yet", file=sys.stderr)
+                    return 2
+                print(f"wicpa netlist: {classe_stage.write_netlist(root, out)}")
+                continue
+            make = build.layout if args.what == "layout" else build.netlist
+            print(f"wicpa {args.what}: {make(cell, out)}")
+    except (MagicError, SizeError, SizingError, XschemError) as err:
         print(f"wicpa {args.what}: {err}", file=sys.stderr)
         return 1
     return 0

@@ -49,6 +49,19 @@ M1_SP = 140             # m1.2         metal1 spacing
 M1_ENC_MCON = 30        # m1.4         metal1 enclosure of mcon
 M1_ENC_MCON_1D = 60     # m1.5         metal1 enclosure of mcon, one direction
 
+# ---- shared source or drain strip of a finger array, as the kit's xschem MOS symbols take it
+DIFF_STRIP_NM = 290
+
+# ---- cap_mim_m3_1
+MIM_MIN_NM = 1000       # capm.1       min width of capm
+# The kit's ngspice model of cap_mim_m3_1 (sw_cap_mim_ca, sw_cap_mim_dw, nominal corner):
+# C = 2 fF/um2 (w + 0.15 um)(l + 0.15 um), area only, linear
+MIM_F_PER_UM2 = 2e-15
+MIM_DW_UM = 0.15
+
+# ---- res_xhigh_po ladder across each series MIM unit: 0.35 um wide, 2 kohm/sq, about 1 Mohm
+LADDER_L_UM = 175
+
 # ---- devices: model name, Magic types, rules that differ between them
 DEVICES = {
     "nfet_01v8": {

@@ -1,0 +1,140 @@
+tran: class E stage at f0 into 50 ohm, driven from a 50 ohm source
+* Off-block: feed Lfeed and resonator L0 as ideal inductors with series resistance omega L / qind.
+* The stage current enters DRAIN through the feed from Vpa; the driver and the cascode gate take
+* VDD from Vdd, both at vdd.  Pin is the source's available power: vs^2 / (8 x 50 ohm).
+.param rl = 50
+.param q = 2.0
+.param lfeed = 3.45n
+.param pin_dbm = -3
+.param w0 = {2 * 3.14159265358979 * f0}
+.param l0 = {q * rl / w0}
+.param vs = {sqrt(8 * 50 * 1e-3 * pow(10, pin_dbm / 10))}
+
+Vdd vddp 0 {vdd}
+Ven en 0 {vdd}
+Vpa pa 0 {vdd}
+Vrf rfs 0 sin(0 {vs} {f0})
+Rsrc rfs rfin 50
+Lf pa f1 {lfeed}
+Rf f1 drain {w0 * lfeed / qind}
+L0 out o1 {l0}
+R0 o1 load {w0 * l0 / qind}
+Rl load 0 {rl}
+Xdut rfin en vddp drain out 0 classe_stage
+
+.csparam period = {1 / f0}
+.csparam rload = {rl}
+.csparam vsupply = {vdd}
+.csparam fc = {f0}
+.csparam pin_w = {1e-3 * pow(10, pin_dbm / 10)}
+
+.control
+set num_threads=1
+* settle 100 periods (five of the cascode gate's slowest time constant), measure 40
+let nset = 100
+let tstep = period / 200
+let tmax = period / 100
+let t1 = nset * period
+let th = (nset + 20) * period
+let t2 = (nset + 40) * period
+tran $&tstep $&t2 0 $&tmax
+
+* supplies
+meas tran ipa avg i(Vpa) from=$&t1 to=$&t2
+meas tran idd avg i(Vdd) from=$&t1 to=$&t2
+let pstage = -vsupply * ipa
+let pdriver = -vsupply * idd
+
+* fundamental and second harmonic at the load, whole window and each half
+let w = 2 * pi * fc
+let c1 = v(load) * cos(w * time)
+let s1 = v(load) * sin(w * time)
+let c2 = v(load) * cos(2 * w * time)
+let s2 = v(load) * sin(2 * w * time)
+let vsq = v(load) * v(load)
+meas tran a1 integ c1 from=$&t1 to=$&t2
+meas tran b1 integ s1 from=$&t1 to=$&t2
+meas tran a2 integ c2 from=$&t1 to=$&t2
+meas tran b2 integ s2 from=$&t1 to=$&t2
+meas tran a1f integ c1 from=$&t1 to=$&th
+meas tran b1f integ s1 from=$&t1 to=$&th
+meas tran a1s integ c1 from=$&th to=$&t2
+meas tran b1s integ s1 from=$&th to=$&t2
+meas tran sq integ vsq from=$&t1 to=$&t2
+let window = t2 - t1
+let amp1 = 2 / window * sqrt(a1^2 + b1^2)
+let amp2 = 2 / window * sqrt(a2^2 + b2^2)
+let amp1f = 4 / window * sqrt(a1f^2 + b1f^2)
+let amp1s = 4 / window * sqrt(a1s^2 + b1s^2)
+let pout = amp1^2 / (2 * rload)
+let pout_total = sq / window / rload
+
+* peaks over the window
+meas tran vmid max v(xdut.mid) from=$&t1 to=$&t2
+let vcas = v(drain) - v(xdut.mid)
+meas tran vcasmax max vcas from=$&t1 to=$&t2
+
+* every MIM unit of the block: shunt and series stacks, input, doubler, cascode gate
+let u1 = abs(v(drain) - v(xdut.csm))
+let u2 = abs(v(xdut.csm))
+let u3 = abs(v(drain) - v(xdut.c0m))
+let u4 = abs(v(xdut.c0m) - v(out))
+let u5 = abs(v(rfin) - v(xdut.xdrv.n1))
+let u6 = abs(v(xdut.g) - v(xdut.xdrv.pa))
+let u7 = abs(v(xdut.xdrv.gb) - v(xdut.xdrv.pb))
+let u8 = abs(v(xdut.gc))
+meas tran m1 max u1 from=$&t1 to=$&t2
+meas tran m2 max u2 from=$&t1 to=$&t2
+meas tran m3 max u3 from=$&t1 to=$&t2
+meas tran m4 max u4 from=$&t1 to=$&t2
+meas tran m5 max u5 from=$&t1 to=$&t2
+meas tran m6 max u6 from=$&t1 to=$&t2
+meas tran m7 max u7 from=$&t1 to=$&t2
+meas tran m8 max u8 from=$&t1 to=$&t2
+let vmim = m1
+if m2 > vmim
+  let vmim = m2
+end
+if m3 > vmim
+  let vmim = m3
+end
+if m4 > vmim
+  let vmim = m4
+end
+if m5 > vmim
+  let vmim = m5
+end
+if m6 > vmim
+  let vmim = m6
+end
+if m7 > vmim
+  let vmim = m7
+end
+if m8 > vmim
+  let vmim = m8
+end
+
+meas tran gcavg avg v(xdut.gc) from=$&t1 to=$&t2
+
+let pout_dbm = 10 * log10(pout / 1e-3)
+let pout_total_dbm = 10 * log10(pout_total / 1e-3)
+let de_pct = 100 * pout / pstage
+let pae_pct = 100 * (pout - pin_w) / (pstage + pdriver)
+let h2_dbc = 20 * log10(amp2 / amp1)
+let settle_db = abs(20 * log10(amp1s / amp1f))
+let pstage_mw = 1e3 * pstage
+let pdriver_mw = 1e3 * pdriver
+echo "pout_dbm = $&pout_dbm"
+echo "pout_total_dbm = $&pout_total_dbm"
+echo "de_pct = $&de_pct"
+echo "pae_pct = $&pae_pct"
+echo "vds_sw_max = $&vmid"
+echo "vds_cas_max = $&vcasmax"
+echo "h2_dbc = $&h2_dbc"
+echo "settle_db = $&settle_db"
+echo "vmim_max = $&vmim"
+echo "pstage_mw = $&pstage_mw"
+echo "pdriver_mw = $&pdriver_mw"
+echo "gc_avg_v = $&gcavg"
+.endc
+.end

@@ -1,0 +1,120 @@
+"""The class E stage and its driver as xschem schematics, drawn from the sizing record."""
+
+from pathlib import Path
+
+from wicpa.xschem import Instance, Schematic, Symbol, netlist
+
+KIT = "sky130_fd_pr"
+NOTE = "Written by wicpa schematic from the sizing record (wicpa.blocks.classe_stage); do not edit"
+
+DRIVER_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("GC", "out"), ("VSS", "inout")]
+STAGE_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("DRAIN", "inout"), ("OUT", "inout"),
+               ("VSS", "inout")]
+
+
+def mos(d, g, s, b):
+    return {"D": d, "G": g, "S": s, "B": b}
+
+
+def cap(top, bottom):
+    return {"c0": top, "c1": bottom}
+
+
+def res(p, m, body):
+    return {"P": p, "M": m, "B": body}
+
+
+# driver: instance, pins
+DRIVER = [
+    # enable and gated supply VDRV
+    ("XE1", mos("ENB", "EN", "VDD", "VDD")),
+    ("XE2", mos("ENB", "EN", "VSS", "VSS")),
+    ("XH", mos("VDRV", "ENB", "VDD", "VDD")),
+    ("XCV", mos("VSS", "VDRV", "VSS", "VSS")),
+    # AC-coupled input, self-biased first inverter, offset to VSS so that G rests low, then five
+    # inverters tapered by about 1.7 so that G still swings rail to rail at ss, 1.35 V, 125 C
+    ("XCIN", cap("RFIN", "N1")),
+    ("XRFB", res("N1", "N2", "VSS")),
+    ("XROFF", res("N1", "VSS", "VSS")),
+    ("XP1", mos("N2", "N1", "VDRV", "VDRV")),
+    ("XN1", mos("N2", "N1", "VSS", "VSS")),
+    ("XP2", mos("N3", "N2", "VDRV", "VDRV")),
+    ("XN2", mos("N3", "N2", "VSS", "VSS")),
+    ("XP5", mos("N4", "N3", "VDRV", "VDRV")),
+    ("XN5", mos("N4", "N3", "VSS", "VSS")),
+    ("XP6", mos("N5", "N4", "VDRV", "VDRV")),
+    ("XN6", mos("N5", "N4", "VSS", "VSS")),
+    ("XP3", mos("GB", "N5", "VDRV", "VDRV")),
+    ("XN3", mos("GB", "N5", "VSS", "VSS")),
+    ("XP4", mos("G", "GB", "VDRV", "VDRV")),
+    ("XN4", mos("G", "GB", "VSS", "VSS")),
+    ("XGD", mos("G", "ENB", "VSS", "VSS")),
+    # cascode gate above VDD: doubler, clamp, pull-up, pull-down, decoupling
+    ("XCP1", cap("G", "PA")),
+    ("XCP2", cap("GB", "PB")),
+    ("XQ1", mos("VDRV", "PB", "PA", "VDRV")),
+    ("XQ2", mos("VDRV", "PA", "PB", "VDRV")),
+    ("XQ3", mos("GC", "PB", "PA", "GC")),
+    ("XQ4", mos("GC", "PA", "PB", "GC")),
+    ("XK", mos("GC", "GC", "KM", "KM")),
+    ("XK2", mos("KM", "KM", "VDRV", "VDRV")),
+    ("XRPU", res("VDRV", "GC", "VSS")),
+    ("XGCD", mos("GC", "ENB", "VSS", "VSS")),
+    ("XCGC", cap("GC", "VSS")),
+]
+
+STAGE = [
+    ("XM1", mos("MID", "G", "VSS", "VSS")),
+    ("XM2", mos("DRAIN", "GC", "MID", "VSS")),
+    ("XCS1", cap("DRAIN", "CSM")),
+    ("XCS2", cap("CSM", "VSS")),
+    ("XRS1", res("DRAIN", "CSM", "VSS")),
+    ("XRS2", res("CSM", "VSS", "VSS")),
+    ("XC01", cap("DRAIN", "C0M")),
+    ("XC02", cap("C0M", "OUT")),
+    ("XR01", res("DRAIN", "C0M", "VSS")),
+    ("XR02", res("C0M", "OUT", "VSS")),
+]
+
+
+def instances(table, devices: dict) -> list[Instance]:
+    built = []
+    for name, pins in table:
+        params = dict(devices[name])
+        model = params.pop("model")
+        built.append(Instance(name[1:], f"{KIT}/{model}.sym", pins, {"model": model, **params}))
+    return built
+
+
+def schematics(record: dict, root: Path) -> dict[str, str]:
+    devices = record["devices"]
+    driver = Schematic("classe_driver", DRIVER_PORTS, instances(DRIVER, devices), root=root, note=NOTE)
+    stage_instances = [Instance("XDRV", "xschem/classe_driver.sym",
+                                {"RFIN": "RFIN", "EN": "EN", "VDD": "VDD", "G": "G", "GC": "GC", "VSS": "VSS"})]
+    stage_instances += instances(STAGE, devices)
+    stage = Schematic("classe_stage", STAGE_PORTS, stage_instances, root=root, note=NOTE)
+    return {
+        "xschem/classe_driver.sym": Symbol("classe_driver", DRIVER_PORTS).text(),
+        "xschem/classe_driver.sch": driver.text(),
+        "xschem/classe_stage.sym": Symbol("classe_stage", STAGE_PORTS).text(),
+        "xschem/classe_stage.sch": stage.text(),
+    }
+
+
+def write_schematics(record: dict, root: Path) -> list[Path]:
+    root = Path(root)
+    (root / "xschem").mkdir(parents=True, exist_ok=True)
+    # the stage's schematic reads the driver's symbol, so that is written first
+    symbol = root / "xschem/classe_driver.sym"
+    symbol.write_text(Symbol("classe_driver", DRIVER_PORTS).text())
+    written = []
+    for relative, text in schematics(record, root).items():
+        path = root / relative
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def write_netlist(root: Path, build: Path) -> Path:
+    return netlist(Path(root) / "xschem/classe_stage.sch", Path(build) / "netlist/classe_stage.spice",
+                   Path(build) / "xschem")

@@ -6,15 +6,25 @@ arrays, guard rings and power straps), and the power-amplifier blocks built from
 first release is one laid-out class E output stage with its driver at 2.44 GHz into 50 ohm, for
 2.4 GHz sensor-node transmitters on a 1.35-1.65 V rail, -40 to 125 C, signed off over corners
 and mismatch after extraction. The specification is locked in `signoff/classe_stage.limits.toml`
-and `signoff/primitives.limits.toml`.
+`signoff/classe_driver.limits.toml` and `signoff/primitives.limits.toml`.
 
 ## What is built today
 
-The foundations and the first primitive, `SwitchArray` (`wicpa/primitives/switch.py`), in four
-signed-off cells: `sw_thin_nf4` and `sw_thin_nf40` (nfet_01v8, 5 um fingers, l 0.15 um),
-`sw_thick_nf4` and `sw_thick_nf48` (nfet_g5v0d10v5, 5 um fingers, l 0.5 um). Everything else
-of the specification (the other primitives, the sizing, the stage, its benches, faults and views)
-is not built yet and stands as a row of `signoff/pending`, which CI prints.
+- The first primitive, `SwitchArray` (`wicpa/primitives/switch.py`), in four signed-off cells:
+  `sw_thin_nf4` and `sw_thin_nf40` (nfet_01v8, 5 um fingers, l 0.15 um), `sw_thick_nf4` and
+  `sw_thick_nf48` (nfet_g5v0d10v5, 5 um fingers, l 0.5 um).
+- The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
+  the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
+- The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
+  `xschem/classe_driver.sch`), generated from the record by `make schematic` and netlisted by
+  xschem, with the benches `tran` and `rest`. `signoff/classe_stage.toml` holds every row of the
+  specification on the schematic until the layout exists. The design and its figures are in
+  `docs/design.md`.
+
+Everything else of the specification (the other primitives, the layouts of the stage and the
+driver, the bands and power-down benches, the faults and the views) is not built yet and stands
+as a row of `signoff/pending`, which CI prints. Several rows are missed on the schematic; they
+stand there too, with their figures.
 
 ## Tools it needs
 
@@ -30,9 +40,11 @@ failed is on the pending list, and is not signed off.
     make signoff     # the main job: install, build every layout and netlist, sign them off
     make test        # install, then the tests (pytest)
 
-Each installs the package and its Python dependencies (numpy, scipy, pytest) on first use.
-`.ci/run` runs the tests, builds every layout and netlist, runs `signoff run` on each
-configuration (from a clean clone, with an empty HOME) and prints `signoff/pending`.
+Each installs the package and pytest on first use. `make signoff` signs off the primitives
+(SIGNOFF PASS) and the stage, whose run ends SIGNOFF OPEN while its layout is missing and
+rows are missed on the schematic; only SIGNOFF PASS is signed off. `.ci/run` runs the tests,
+builds every layout and netlist, runs `signoff run` on each configuration (from a clean clone,
+with an empty HOME) and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -41,9 +53,14 @@ configuration (from a clean clone, with an empty HOME) and prints `signoff/pendi
     wicpa/primitives/     SwitchArray
     wicpa/cells.py        the primitive cells' parameters
     wicpa/schematic.py    their SPICE schematics, written apart from the layout path
-    benches/              ngspice decks (switch_ron: on-resistance of the switch arrays)
+    wicpa/sizing/         Sokal, finite feed, the stage's sizing record
+    wicpa/blocks/         classe_stage: the stage and driver schematics from the record
+    wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
+    xschem/               the generated schematics and symbols (do not edit; `make schematic`)
+    benches/              ngspice decks: switch_ron, tran, rest
     signoff/              signoff configurations, the locked limits, pending
-    docs/review.md        the design review table;  runs/  short reports of runs
+    docs/design.md        the design study;  docs/review.md  the review table
+    runs/                 short reports of runs, each with its command
     tests/                pytest; tests/cases own inputs, tests/fixtures files from elsewhere
 
 `build/` holds everything built (Tcl, .mag, GDS, netlists, signoff's runs) and is never
