@@ -1,5 +1,6 @@
 # wicpa: every layout and netlist is built from source into build/.
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/classe_stage.toml
 export OMP_NUM_THREADS = 1
@@ -8,11 +9,12 @@ export OMP_NUM_THREADS = 1
 
 all: layout netlist
 
-# Installs the package and pytest once.
+# Installs the package and pytest once, in a virtual environment of the build's own.
 setup: build/.setup
 build/.setup: pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -e '.[test]'
-	mkdir -p build && touch $@
+	touch $@
 
 size: setup
 	$(PYTHON) -m wicpa.cli size
