@@ -30,8 +30,9 @@ Xdut rfin en vddp drain out 0 classe_stage
 
 .control
 set num_threads=1
-* settle 100 periods (five of the cascode gate's slowest time constant), measure 40
-let nset = 100
+* settle 125 periods, five of the slowest bias time constant (the cascode gate at ss, 1.35 V, -40 C:
+* 24.6 periods, runs/bias-settling), then measure 40
+let nset = 125
 let tstep = period / 200
 let tmax = period / 100
 let t1 = nset * period

@@ -14,7 +14,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R4 | open_shunt_cap fails spec:vds_cascode, not spec:vds_switch | open: step 7 (fault entry); the row is fixed in `signoff/pending` as wicpa:todo:fault_open_shunt_cap |
 | R5 | halved_switch_width halves the whole stack | open: the fault lands in step 7 (row wicpa:todo:fault_halved_switch_width); the schematic study of a halved stack is in `docs/design.md` |
 | R6 | the feed's series resistance sits in the DC path; its drop under 3 % of VDD | held at the design current: 23.3 mA x 1.22 ohm = 28 mV, 1.9 % of 1.5 V (`tests/test_stage_sizing.py`); at the lossless network's current it is 3.33 %, kept as a listed miss in `tests/test_sizing.py` |
-| R7 | simulation budget in transient-equivalents, element caps, benchmark report | partly held: `benches/tran.sp` runs 140 periods at T/100 (14,000 points at most); the element caps and `runs/benchmark.md` come with the extracted block (step 7) |
+| R7 | simulation budget in transient-equivalents, element caps, benchmark report | open: `benches/tran.sp` runs 165 periods at T/100 or finer, at least 16,500 points, over the 15,000-point budget (row wicpa:todo:tran_budget); the element caps and `runs/benchmark.md` come with the extracted block (step 7) |
 | R8 | ngspice must run one thread | held: `[spice] init = ["set num_threads=1"]` in `signoff/primitives.toml`; `OMP_NUM_THREADS=1` in `.ci/run` and the Makefile; the test `tests/test_bench_switch_ron.py` runs ngspice with `OMP_NUM_THREADS=1` |
 | R9 | a pending row under a signoff check with nothing failing fails the run | held: `signoff/pending` holds no row under a signoff check (no `classe_stage:*` row while that configuration does not exist); unbuilt parts are `wicpa:todo:ITEM` rows; `signoff lock` passes in `.ci/run` |
 | R10 | the later releases stand as open rows and hold back the first release | held: rows wicpa:todo:vga_driver and wicpa:todo:classe_diff |
@@ -22,7 +22,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | partly held: the schematic gates the driver's supply with the header XH (`xschem/classe_driver.sch`); the bench off is step 8 |
 | S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the schematic: bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples (`signoff run signoff/classe_stage.toml`); the driver's layout is step 5 |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage; the 5 V figure is not yet checked against the kit's documents (step 4, MimArray) |
-| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the first stage's feedback resistor against its input is about 0.3 carrier periods (`docs/design.md`); the cascode gate's doubler is slower and the bench settles 100 periods; the long run at the worst corner is open (row wicpa:todo:bias_settling) |
+| S3 | settle_db passes while the driver's self-bias still drifts | held on the schematic: the first stage's self-bias settles in about 2 carrier periods (hand calculation, `docs/design.md`); the cascode gate's doubler is slower, 24.6 periods in the long run at ss, 1.35 V, -40 C (`runs/bias-settling`), so `tran` settles 125 periods, five of them; this breaks R7's point budget (row wicpa:todo:tran_budget) |
 
 ## The second review's cases, as they hold for the plan
 

@@ -1,0 +1,199 @@
+# Class E stage: design study
+
+The stage is a cascode class E switch driven by an inverter chain, into 50 ohm at 2.44 GHz from
+a 1.35 to 1.65 V rail. A thin nfet_01v8 switch (400 um, l 0.15) sits under a thick
+nfet_g5v0d10v5 cascode (840 um, l 0.5). Their common node is MID, the switch's gate is G and the
+cascode's gate is GC. DRAIN carries a shunt cap_mim_m3_1 capacitor to VSS and the series
+capacitor C0 to OUT. The feed inductor from the DRAIN supply and the resonator inductor L0 from
+OUT to the load are off-block. The driver and the cascode gate's bias share the VDD pin, and
+the stage current enters at DRAIN from its own supply, so drain efficiency and PAE are read
+apart. Every size comes from the sizing record (`wicpa size`, `wicpa/sizing/stage.py`). The
+schematics `xschem/classe_stage.sch` and `xschem/classe_driver.sch` are generated from that
+record (`make schematic`). Everything below is on the schematic: there is no layout and no
+extraction yet.
+
+## Load network
+
+We use the parallel-circuit class E with a finite DC feed (Grebennikov and Jaeger, IEEE MTT-S
+2002), as the plan does. At R = 50 ohm it gives a total shunt capacitance of 0.894 pF and a feed
+of 2.387 nH. Sokal's infinite-choke relations (Sokal and Sokal, IEEE JSSC 1975) stay in
+`wicpa/sizing/sokal.py` as the tested reference. At 50 ohm they would allow only 0.240 pF of
+shunt capacitance, less than the stack's own.
+
+| element | value | source |
+|---|---|---|
+| load R | 50 ohm | specification |
+| total shunt C | 0.894 pF = 0.685 / (omega R) | finite feed |
+| feed | 3.45 nH, Rs 1.76 ohm at qind 30 | study: between the network's 2.387 nH and a choke |
+| L0 | 6.52 nH = Q R / omega, Q 2.0, Rs 3.33 ohm | study |
+| C0 | 0.466 pF, series arm 40 ohm capacitive at f0 | study (x0 = -40 ohm) |
+| Pin | -3 dBm available from the 50 ohm source (0.448 V open circuit) | study |
+
+Three choices came from the corner runs rather than from the relations:
+
+- **A longer feed.** With the stack's on-resistance, a feed above the network's 2.387 nH gave
+  the 1.35 V corners more power and efficiency. In tuning runs (not committed) a 4 nH feed was
+  the best, but the design review (R6) limits the feed's DC drop to 3 % of VDD. At the stage's 22.5 mA at tt, 3.45 nH drops
+  39.7 mV (2.6 %), and 3.5 nH would drop 3.0 %.
+- **A low loaded Q.** L0's series resistance is Q R / 30, so Q 2 loses 3.3 ohm in series with
+  the load where Q 5 would lose 8.3 ohm. It also keeps C0 under 5 V. The price is the second
+  harmonic: the stretch row h2 is missed at every corner (-21 to -11 dBc against -30).
+- **A capacitive series arm.** C0 is drawn below resonance with L0 (`x0_ohm = -40`). In
+  tuning runs of the `tran` bench on the schematic, PAE at ss, 1.35 V, 125 C rose from 24.2 %
+  at x0 = -15 ohm to 26.6 % at -40 ohm, and Pout at ff, 1.35 V, 125 C fell from 10.1 to 9.5 dBm.
+  Those runs were not committed; the chosen point's figures are below.
+
+## Stack and the shunt capacitance bound
+
+The stack's drain charge uses up most of the 0.894 pF. `runs/drain-charge` ramps DRAIN of the
+bare stack from 0 to 3.6 VDD with the switch off. With the cascode gate above VDD, MID also
+charges, and the charge grows by about a quarter. The sizing takes the worst figure, 0.882 fF
+per um of cascode. At 840 um that is 0.741 pF, which leaves 0.153 pF for the drawn MIM (17 %).
+`wicpa size` refuses, naming both figures, any stack whose charge exceeds the network's shunt C
+(`tests/test_stage_sizing.py`). The widest cascode that fits is 1,010 um, with no MIM left.
+
+The shunt capacitor and C0 are each two MIM units in series. A ladder of 1 Mohm res_xhigh_po
+resistors, one across each unit, splits the DC evenly and holds the middle nodes. No unit sees
+more than 3.27 V at any corner (row mim_voltage). The 5 V figure is the review's. It has not
+yet been checked against the kit's documents; that comes with MimArray (build order step 4).
+
+A wider stack performs better at the low-supply corners, but it breaks the bound. In
+`runs/design-study/gate.csv` (square drive, fixed cascode gate, ss, 1.35 V, 125 C, Q 2.5, feed
+2.387 nH), a 3,000 um cascode with its gate at VDD gave 9.9 dBm and 37.6 % drain efficiency.
+Its charge is about 2.6 pF, three times the network's shunt C. The plan keeps the bound, so
+such a stack was not drawn. That table also shows why the cascode's gate must sit above VDD.
+For the 800 um cascode with a 0.2 pF MIM, the output rises with the gate:
+
+| cascode gate | Pout | drain efficiency | peak MID |
+|---|---|---|---|
+| VDD | 2.1 dBm | 11.6 % | 0.62 V |
+| VDD + 0.55 V | 8.5 dBm | 27.2 % | 0.99 V |
+| VDD + 1.05 V | 10.7 dBm | 37.7 % | 1.42 V |
+
+
+## Cascode gate above VDD
+
+GC comes from a cross-coupled doubler clocked by G and its complement GB. The doubler's nfets
+XQ1 and XQ2 sit in a well at the driver's supply, and its pfets XQ3 and XQ4 sit in a well at
+GC. The 0.81 pF pump capacitors XCP1 and XCP2 are each 20 by 20 um. A clamp of a thin and an
+lvt nfet diode in series (XK and XK2) holds GC about 0.75 V above the driver's supply, so that
+MID stays under 1.95 V at 1.65 V. XCGC decouples GC with 3.2 pF. A 1 Mohm resistor sets GC to
+VDD at the operating point, and XGCD pulls GC to VSS when EN is low.
+
+At 1.35 V the doubler sets GC to 1.90 to 2.13 V, and the clamp sets it to 2.55 to 2.76 V at
+1.65 V. The VDD-referenced clamp is a compromise. At 1.35 V the stage wants a higher gate, and
+at 1.65 V MID comes within 33 mV of its limit (ff_hv_hot, 1.917 V). Two earlier drafts showed
+what goes wrong. With the doubler's output pfets wired as diodes, the cascode gate crept up for
+hundreds of periods at ss, 1.35 V, -40 C. With a decoupling capacitor of 1.5 pF, the gate dipped
+by 0.3 to 0.6 V each time the switch turned on. Both cost 2 to 3 dB at 1.35 V in draft runs that
+were not committed.
+
+## Driver
+
+The input is AC-coupled by 0.98 pF into a self-biased first inverter (lvt, 20/10 um), whose
+feedback resistor XRFB is 3.7 kohm. XROFF, 187 kohm from the first inverter's input to VSS,
+shifts that inverter's rest output above its trip point by about 13 mV (0.65 V x 3.7 / 187 kohm). The second inverter then rests low, and the
+chain of six inverters rests with G low. The first two inverters are lvt. With standard devices
+at ss, 1.35 V, -40 C the sum of the thresholds is above VDD, and a self-biased inverter there
+has almost no gain at 2.44 GHz. After those two, four standard inverters (50/25, 80/40, 150/75
+and 250/125 um) taper by about 1.7 a stage into the switch's 400 um gate and the pump
+capacitors. A shorter chain with a taper of 3 did not swing G to the rail at ss, 1.35 V, 125 C.
+The chain's supply is gated by a 3,000 um pfet header (XH) and decoupled by a 200-finger thin
+MOS capacitor. When EN is low, XGD holds G low.
+
+Time constants under drive, by hand:
+
+| bias node | time constant | in carrier periods |
+|---|---|---|
+| first inverter's input: 3.7 kohm x 1.03 pF / (1 + 3.5) | 0.85 ns | 2.1 |
+| RFIN coupling: 50 ohm x 0.98 pF | 49 ps | 0.1 |
+| GC: doubler output resistance 1 / (2 f0 x 0.81 pF) = 252 ohm, x 3.2 pF | 0.81 ns | 2.0 |
+
+The doubler's estimate holds only where its switches are strong. One long run at ss, 1.35 V,
+-40 C (`runs/bias-settling`) shows the gate settling with a time constant of 24.6 periods, far
+over the plan's four. The `tran` bench therefore settles for 125 periods, five of these, before
+it measures 40. That makes at least 16,500 time points, over the plan's budget of 15,000 for
+the extracted block (pending row wicpa:todo:tran_budget).
+
+The driver is expensive. At ss, 1.35 V, 125 C it takes 10.1 mW against the stage's 22.3 mW,
+0.45 of the stage's DC power. The plan's targets allow one sixth (design review C3), and even
+the third first planned is exceeded. The
+switch's gate alone takes C V^2 f = 0.7 pF x (1.35 V)^2 x 2.44 GHz = 3.1 mW by hand, and the two
+self-biased inverters draw 0.74 mA of class-A current at rest (bench `rest`, tt). PAE still
+meets its row.
+
+## Results at the 13 corners
+
+`signoff run signoff/classe_stage.toml` runs the benches `tran` (125 settling and 40 measured
+periods, T/200 steps) and `rest` (operating point, EN high, no carrier) on the schematic. Every
+binding row is met at every corner and in the 20 mismatch samples. The run ends SIGNOFF OPEN
+only because there is no layout.
+
+| corner | Pout dBm | DE % | PAE % | MID V | DRAIN - MID V | settled dB | MIM V | rest uA | G rest mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.43 | 51.8 | 36.1 | 1.64 | 2.44 | 0.000 | 2.69 | 1.16 | 0.000 |
+| tt_lv_cold | 11.74 | 54.4 | 39.3 | 1.20 | 2.67 | 0.001 | 2.49 | 1.05 | 0.000 |
+| tt_lv_hot | 10.02 | 44.9 | 28.8 | 1.41 | 1.77 | 0.000 | 2.29 | 1.08 | 0.020 |
+| tt_hv_cold | 14.09 | 55.8 | 40.3 | 1.88 | 3.05 | 0.000 | 3.20 | 1.28 | 0.000 |
+| tt_hv_hot | 12.76 | 48.3 | 32.5 | 1.90 | 2.36 | 0.000 | 2.86 | 1.32 | 0.025 |
+| ss_lv_cold | 10.99 | 49.0 | 35.9 | 0.98 | 2.43 | 0.012 | 2.13 | 0.91 | 0.000 |
+| ss_lv_hot | 9.60 | 40.9 | 26.6 | 1.31 | 1.66 | 0.002 | 2.24 | 0.93 | 0.003 |
+| ss_hv_cold | 14.49 | 55.6 | 41.6 | 1.81 | 2.87 | 0.000 | 3.02 | 1.11 | 0.000 |
+| ss_hv_hot | 12.88 | 46.6 | 32.4 | 1.84 | 2.16 | 0.000 | 2.86 | 1.13 | 0.004 |
+| ff_lv_cold | 11.11 | 53.0 | 35.8 | 1.38 | 2.86 | 0.000 | 2.60 | 1.23 | 0.000 |
+| ff_lv_hot | 9.50 | 45.0 | 27.1 | 1.47 | 2.02 | 0.000 | 2.32 | 1.30 | 0.130 |
+| ff_hv_cold | 13.20 | 53.7 | 36.6 | 1.89 | 3.44 | 0.000 | 3.27 | 1.51 | 0.000 |
+| ff_hv_hot | 12.03 | 47.2 | 29.7 | 1.92 | 2.73 | 0.000 | 2.92 | 1.60 | 0.185 |
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| pout | at least 9 dBm | 9.50 dBm | ff_lv_hot | 0.50 dB |
+| drain_eff | at least 30 % | 40.9 % | ss_lv_hot | 10.9 points |
+| pae | at least 25 % | 26.6 % | ss_lv_hot | 1.6 points |
+| vds_switch | at most 1.95 V | 1.917 V | ff_hv_hot | 33 mV |
+| vds_cascode | at most 5.0 V | 3.44 V | ff_hv_cold | 1.56 V |
+| settled | at most 0.05 dB | 0.012 dB | ss_lv_cold | 0.038 dB |
+| mim_voltage | at most 5.0 V | 3.27 V | ff_hv_cold | 1.73 V |
+| rest_current | at most 10 uA | 1.60 uA | ff_hv_hot | 8.4 uA |
+| rest_gate | at most 50 mV | 0.19 mV | ff_hv_hot | 49.8 mV |
+| pout_mc, 20 samples at tt | at least 9 dBm | 12.40 dBm | sample 11 | 3.4 dB |
+| pae_mc | at least 25 % | 36.0 % | sample 11 | 11.0 points |
+| rest_current_mc | at most 10 uA | 1.17 uA | sample 11 | 8.8 uA |
+| rest_gate_mc | at most 50 mV | 0.0001 mV | sample 13 | 50 mV |
+
+The margins of vds_switch, pae and pout are thin. The mismatch samples are run at tt only, as
+the specification asks, and they move Pout by 0.06 dB. The G-rests-low margin is set by XROFF's
+offset of about 13 mV against the trip-point mismatch of the first two inverters. It held in all
+20 samples, but the margin was not measured as a number of sigma.
+
+## Targets of the plan
+
+At ss, 1.35 V, 125 C the plan's pre-layout targets are Pout 10 dBm, drain efficiency 35 % and
+PAE 30 %. Only the drain efficiency is met: Pout is 9.60 dBm, drain efficiency 40.9 % and PAE
+26.6 %. At 1.65 V, -40 C the plan asks MID to stay at or under 1.8 V. It reaches 1.89 V at ff
+and 1.81 V at ss. DRAIN - MID stays under 4.7 V (3.44 and 2.87 V). These misses stand as
+pending row wicpa:todo:design_targets. They leave little room for what extraction will add.
+
+## Planted faults on the schematic
+
+`runs/design-study/variants.sh` rebuilds the schematic twice in a scratch copy and runs `tran`
+at every corner. The results are in `runs/design-study/variants.txt`.
+
+- **Shunt MIM opened.** Its top plate is lifted off DRAIN. The cascode then peaks at 4.44 V at
+  ff, 1.65 V, -40 C, still under the 5.0 V of vds_cascode. So on the schematic the fault
+  open_shunt_cap would not fail the row that the plan fixes for it. It does fail pout at ss,
+  1.35 V, 125 C (8.84 dBm), pae there and at ff, 1.35 V, 125 C, and settled at ss, 1.35 V,
+  -40 C (0.067 dB). The 0.153 pF MIM is too small a share of the shunt C for the cascode row
+  to see, which is what design review C1 warned of. It stays open as pending rows
+  wicpa:todo:shunt_c_bound and wicpa:todo:fault_open_shunt_cap.
+- **Stack halved.** The thin switch goes to 200 um and the cascode to 420 um, and the sizing
+  redraws the MIM. Pout falls to 7.0 to 7.6 dBm at the three 1.35 V, 125 C corners, and to
+  8.99 dBm at ss, 1.35 V, -40 C. So halved_switch_width would fail pout, as the plan requires.
+
+## Not run
+
+No layout, extraction, DRC or LVS; the layout rows stay pending. The benches band and off
+(stretch rows flatness and leakage) are not written. The thin-only halving case and the
+driver's configuration with its own rows are not built. The MIM's 5 V rating was not checked
+against the kit's documents. The tuning runs that chose the feed, x0 and the driver's taper
+were run in scratch copies and are not committed; only the chosen point's runs are.
