@@ -23,8 +23,9 @@ and mismatch after extraction. The specification is locked in `signoff/classe_st
 
 Everything else of the specification (the other primitives, the layouts of the stage and the
 driver, the bands and power-down benches, the faults and the views) is not built yet and stands
-as a row of `signoff/pending`, which CI prints. Several rows are missed on the schematic; they
-stand there too, with their figures.
+as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
+schematic at the 13 corners and in the 20 mismatch samples (`docs/design.md`); the rows stay
+open until the layout is built and extracted.
 
 ## Tools it needs
 

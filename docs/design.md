@@ -33,15 +33,15 @@ Three choices came from the corner runs rather than from the relations:
 
 - **A longer feed.** With the stack's on-resistance, a feed above the network's 2.387 nH gave
   the 1.35 V corners more power and efficiency. In tuning runs (not committed) a 4 nH feed was
-  the best, but the design review (R6) limits the feed's DC drop to 3 % of VDD. At the stage's 22.5 mA at tt, 3.45 nH drops
-  39.7 mV (2.6 %), and 3.5 nH would drop 3.0 %.
+  the best, but the design review (R6) limits the feed's DC drop to 3 % of VDD. At the stage's
+  22.5 mA at tt, 3.45 nH drops 39.7 mV (2.6 %), and 3.5 nH would drop 3.0 %.
 - **A low loaded Q.** L0's series resistance is Q R / 30, so Q 2 loses 3.3 ohm in series with
   the load where Q 5 would lose 8.3 ohm. It also keeps C0 under 5 V. The price is the second
   harmonic: the stretch row h2 is missed at every corner (-21 to -11 dBc against -30).
-- **A capacitive series arm.** C0 is drawn below resonance with L0 (`x0_ohm = -40`). In
-  tuning runs of the `tran` bench on the schematic, PAE at ss, 1.35 V, 125 C rose from 24.2 %
-  at x0 = -15 ohm to 26.6 % at -40 ohm, and Pout at ff, 1.35 V, 125 C fell from 10.1 to 9.5 dBm.
-  Those runs were not committed; the chosen point's figures are below.
+- **A capacitive series arm.** C0 is drawn below resonance with L0 (`x0_ohm = -40`). In tuning
+  runs of the `tran` bench on the schematic, PAE at ss, 1.35 V, 125 C rose from 24.2 % at x0 =
+  -15 ohm to 26.6 % at -40 ohm, and Pout at ff, 1.35 V, 125 C fell from 10.1 to 9.5 dBm. Those
+  runs were not committed; the chosen point's figures are below.
 
 ## Stack and the shunt capacitance bound
 
@@ -60,7 +60,8 @@ yet been checked against the kit's documents; that comes with MimArray (build or
 A wider stack performs better at the low-supply corners, but it breaks the bound. In
 `runs/design-study/gate.csv` (square drive, fixed cascode gate, ss, 1.35 V, 125 C, Q 2.5, feed
 2.387 nH), a 3,000 um cascode with its gate at VDD gave 9.9 dBm and 37.6 % drain efficiency.
-Its charge is about 2.6 pF, three times the network's shunt C. The plan keeps the bound, so
+With its gate at VDD its charge is about 2.1 pF (0.69 fF/um, `runs/drain-charge`), more than
+twice the network's shunt C. The plan keeps the bound, so
 such a stack was not drawn. That table also shows why the cascode's gate must sit above VDD.
 For the 800 um cascode with a 0.2 pF MIM, the output rises with the gate:
 
@@ -70,19 +71,20 @@ For the 800 um cascode with a 0.2 pF MIM, the output rises with the gate:
 | VDD + 0.55 V | 8.5 dBm | 27.2 % | 0.99 V |
 | VDD + 1.05 V | 10.7 dBm | 37.7 % | 1.42 V |
 
-
 ## Cascode gate above VDD
 
 GC comes from a cross-coupled doubler clocked by G and its complement GB. The doubler's nfets
 XQ1 and XQ2 sit in a well at the driver's supply, and its pfets XQ3 and XQ4 sit in a well at
 GC. The 0.81 pF pump capacitors XCP1 and XCP2 are each 20 by 20 um. A clamp of a thin and an
-lvt nfet diode in series (XK and XK2) holds GC about 0.75 V above the driver's supply, so that
-MID stays under 1.95 V at 1.65 V. XCGC decouples GC with 3.2 pF. A 1 Mohm resistor sets GC to
+lvt nfet diode in series (XK and XK2), from GC to the driver's supply, limits GC at 1.65 V, so
+that MID stays under 1.95 V there. XCGC decouples GC with 5.0 pF. A 1 Mohm resistor sets GC to
 VDD at the operating point, and XGCD pulls GC to VSS when EN is low.
 
-At 1.35 V the doubler sets GC to 1.90 to 2.13 V, and the clamp sets it to 2.55 to 2.76 V at
-1.65 V. The VDD-referenced clamp is a compromise. At 1.35 V the stage wants a higher gate, and
-at 1.65 V MID comes within 33 mV of its limit (ff_hv_hot, 1.917 V). Two earlier drafts showed
+In the final run (`signoff run signoff/classe_stage.toml`, figure gc_avg_v of `tran`), GC's
+mean is 1.91 to 2.14 V at 1.35 V, where the doubler's strength sets it,
+and 2.55 to 2.76 V at 1.65 V, where the clamp conducts (0.9 to 1.1 V above the supply). The
+VDD-referenced clamp is a compromise. At 1.35 V the stage would like a higher gate, and at
+1.65 V MID comes within 33 mV of its limit (ff_hv_hot, 1.917 V). Two earlier drafts showed
 what goes wrong. With the doubler's output pfets wired as diodes, the cascode gate crept up for
 hundreds of periods at ss, 1.35 V, -40 C. With a decoupling capacitor of 1.5 pF, the gate dipped
 by 0.3 to 0.6 V each time the switch turned on. Both cost 2 to 3 dB at 1.35 V in draft runs that
@@ -92,22 +94,22 @@ were not committed.
 
 The input is AC-coupled by 0.98 pF into a self-biased first inverter (lvt, 20/10 um), whose
 feedback resistor XRFB is 3.7 kohm. XROFF, 187 kohm from the first inverter's input to VSS,
-shifts that inverter's rest output above its trip point by about 13 mV (0.65 V x 3.7 / 187 kohm). The second inverter then rests low, and the
-chain of six inverters rests with G low. The first two inverters are lvt. With standard devices
-at ss, 1.35 V, -40 C the sum of the thresholds is above VDD, and a self-biased inverter there
-has almost no gain at 2.44 GHz. After those two, four standard inverters (50/25, 80/40, 150/75
-and 250/125 um) taper by about 1.7 a stage into the switch's 400 um gate and the pump
-capacitors. A shorter chain with a taper of 3 did not swing G to the rail at ss, 1.35 V, 125 C.
-The chain's supply is gated by a 3,000 um pfet header (XH) and decoupled by a 200-finger thin
-MOS capacitor. When EN is low, XGD holds G low.
+lifts that inverter's rest output above its trip point by about 13 mV (0.65 V x 3.7 / 187). The
+second inverter then rests low, and the chain of six inverters rests with G low. The first two
+inverters are lvt. With standard devices at ss, 1.35 V, -40 C the sum of the thresholds is above
+VDD, and a self-biased inverter there has almost no gain at 2.44 GHz. After those two, four
+standard inverters (50/25, 80/40, 150/75 and 250/125 um) taper by about 1.7 a stage into the
+switch's 400 um gate and the pump capacitors. In draft runs a shorter chain with a taper of 3
+did not swing G to the rail at ss, 1.35 V, 125 C. The chain's supply is gated by a 3,000 um pfet
+header (XH) and decoupled by a 200-finger thin MOS capacitor. When EN is low, XGD holds G low.
 
-Time constants under drive, by hand:
+Time constants under drive, from hand calculations:
 
 | bias node | time constant | in carrier periods |
 |---|---|---|
 | first inverter's input: 3.7 kohm x 1.03 pF / (1 + 3.5) | 0.85 ns | 2.1 |
 | RFIN coupling: 50 ohm x 0.98 pF | 49 ps | 0.1 |
-| GC: doubler output resistance 1 / (2 f0 x 0.81 pF) = 252 ohm, x 3.2 pF | 0.81 ns | 2.0 |
+| GC: doubler output resistance 1 / (2 f0 x 0.81 pF) = 252 ohm, x 5.0 pF | 1.27 ns | 3.1 |
 
 The doubler's estimate holds only where its switches are strong. One long run at ss, 1.35 V,
 -40 C (`runs/bias-settling`) shows the gate settling with a time constant of 24.6 periods, far
@@ -115,12 +117,11 @@ over the plan's four. The `tran` bench therefore settles for 125 periods, five o
 it measures 40. That makes at least 16,500 time points, over the plan's budget of 15,000 for
 the extracted block (pending row wicpa:todo:tran_budget).
 
-The driver is expensive. At ss, 1.35 V, 125 C it takes 10.1 mW against the stage's 22.3 mW,
-0.45 of the stage's DC power. The plan's targets allow one sixth (design review C3), and even
-the third first planned is exceeded. The
-switch's gate alone takes C V^2 f = 0.7 pF x (1.35 V)^2 x 2.44 GHz = 3.1 mW by hand, and the two
-self-biased inverters draw 0.74 mA of class-A current at rest (bench `rest`, tt). PAE still
-meets its row.
+The driver is expensive. At ss, 1.35 V, 125 C it takes 10.1 mW against the stage's 22.3 mW, 0.45
+of the stage's DC power. The plan's targets allow one sixth (design review C3), and even the
+third first planned is exceeded. The switch's gate alone takes C V^2 f = 0.7 pF x (1.35 V)^2 x
+2.44 GHz = 3.1 mW (hand calculation), and the two self-biased inverters draw 0.74 mA of class-A
+current at rest (bench `rest`, tt). PAE still meets its row.
 
 ## Results at the 13 corners
 

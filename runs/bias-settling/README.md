@@ -1,6 +1,6 @@
 # Bias settling under drive
 
-The slowest bias node under drive is the cascode gate GC. Its doubler charges 3.2 pF of
+The slowest bias node under drive is the cascode gate GC. Its doubler charges 5.0 pF of
 decoupling from VDD, where the operating point leaves it, to 0.5 to 1.2 V above VDD. The first
 stage's self-bias settles in about 2 carrier periods and the input coupling in 0.1 (hand
 calculations in `docs/design.md`). `long_run.sh` reruns the `tran` deck of the last sign-off run
@@ -21,7 +21,7 @@ row had the least margin), on the schematic with `nset` still at 100 in its deck
 | 240-280 | 1.91150 | 11.009 |
 | 400-440 | 1.91154 | 11.009 |
 
-Fit by hand, with 1.91152 V as the final value and consecutive windows 40 periods apart: the
+Worked from these means, with 1.91152 V as the final value and windows 40 periods apart: the
 gate's distance from it goes 0.11122, 0.02187, 0.00401, 0.00072 V. That gives time constants
 of 40 / ln(0.11122 / 0.02187) = 24.6, then 23.6 and 23.3 periods. The first window, still
 charging from VDD, is faster in volts but is not exponential. The slowest time constant is
