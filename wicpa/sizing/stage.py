@@ -56,6 +56,18 @@ def fingers(width_um: float, finger_um: float, what: str) -> int:
     return int(round(count))
 
 
+def mos(model: str, w: float, l: float, nf: int = 1, mult: int = 1) -> dict:
+    return {"model": model, "W": w, "L": l, "nf": nf, "mult": mult}
+
+
+def mim(side_um: float) -> dict:
+    return {"model": "cap_mim_m3_1", "W": side_um, "L": side_um, "MF": 1}
+
+
+def poly(model: str, l: float) -> dict:
+    return {"model": model, "W": 0.35, "L": l, "mult": 1}
+
+
 def size(spec: StageSpec = StageSpec()) -> dict:
     network = finite_feed(spec.vdd_v, spec.r_load_ohm, spec.f0_hz, spec.q, spec.qind)
 
@@ -91,49 +103,48 @@ def size(spec: StageSpec = StageSpec()) -> dict:
 
     devices = {
         # stage
-        "XM1": {"model": "nfet_01v8", "W": finger, "L": 0.15, "nf": 1, "mult": thin, **shared},
-        "XM2": {"model": "nfet_g5v0d10v5", "W": finger, "L": 0.5, "nf": 1, "mult": cascode, **shared},
-        "XCS1": {"model": "cap_mim_m3_1", "W": shunt_side, "L": shunt_side, "MF": 1},
-        "XCS2": {"model": "cap_mim_m3_1", "W": shunt_side, "L": shunt_side, "MF": 1},
-        "XC01": {"model": "cap_mim_m3_1", "W": c0_side, "L": c0_side, "MF": 1},
-        "XC02": {"model": "cap_mim_m3_1", "W": c0_side, "L": c0_side, "MF": 1},
-        **{name: {"model": "res_xhigh_po", "W": 0.35, "L": tech.LADDER_L_UM, "mult": 1}
-           for name in ("XRS1", "XRS2", "XR01", "XR02")},
+        "XM1": {**mos("nfet_01v8", finger, 0.15, 1, thin), **shared},
+        "XM2": {**mos("nfet_g5v0d10v5", finger, 0.5, 1, cascode), **shared},
+        "XCS1": mim(shunt_side),
+        "XCS2": mim(shunt_side),
+        "XC01": mim(c0_side),
+        "XC02": mim(c0_side),
+        **{name: poly("res_xhigh_po", tech.LADDER_L_UM) for name in ("XRS1", "XRS2", "XR01", "XR02")},
         # driver: enable, supply header and its decoupling
-        "XE1": {"model": "pfet_01v8", "W": 2, "L": 0.15, "nf": 1, "mult": 1},
-        "XE2": {"model": "nfet_01v8", "W": 1, "L": 0.15, "nf": 1, "mult": 1},
-        "XH": {"model": "pfet_01v8", "W": 3000, "L": 0.15, "nf": 600, "mult": 1},
-        "XCV": {"model": "nfet_01v8", "W": 5, "L": 4, "nf": 1, "mult": 200},
+        "XE1": mos("pfet_01v8", 2, 0.15),
+        "XE2": mos("nfet_01v8", 1, 0.15),
+        "XH": mos("pfet_01v8", 3000, 0.15, 600),
+        "XCV": mos("nfet_01v8", 5, 4, 1, 200),
         # driver: input, self-biased first stage with its offset, chain
-        "XCIN": {"model": "cap_mim_m3_1", "W": 22, "L": 22, "MF": 1},
-        "XRFB": {"model": "res_high_po", "W": 0.35, "L": 3, "mult": 1},
-        "XROFF": {"model": "res_high_po", "W": 0.35, "L": 200, "mult": 1},
-        "XP1": {"model": "pfet_01v8_lvt", "W": 20, "L": 0.35, "nf": 4, "mult": 1},
-        "XN1": {"model": "nfet_01v8_lvt", "W": 10, "L": 0.15, "nf": 2, "mult": 1},
-        "XP2": {"model": "pfet_01v8_lvt", "W": 30, "L": 0.35, "nf": 6, "mult": 1},
-        "XN2": {"model": "nfet_01v8_lvt", "W": 15, "L": 0.15, "nf": 3, "mult": 1},
-        "XP5": {"model": "pfet_01v8", "W": 50, "L": 0.15, "nf": 10, "mult": 1},
-        "XN5": {"model": "nfet_01v8", "W": 25, "L": 0.15, "nf": 5, "mult": 1},
-        "XP6": {"model": "pfet_01v8", "W": 80, "L": 0.15, "nf": 16, "mult": 1},
-        "XN6": {"model": "nfet_01v8", "W": 40, "L": 0.15, "nf": 8, "mult": 1},
-        "XP3": {"model": "pfet_01v8", "W": 150, "L": 0.15, "nf": 30, "mult": 1},
-        "XN3": {"model": "nfet_01v8", "W": 75, "L": 0.15, "nf": 15, "mult": 1},
-        "XP4": {"model": "pfet_01v8", "W": 250, "L": 0.15, "nf": 50, "mult": 1},
-        "XN4": {"model": "nfet_01v8", "W": 125, "L": 0.15, "nf": 25, "mult": 1},
-        "XGD": {"model": "nfet_01v8", "W": 5, "L": 0.15, "nf": 1, "mult": 1},
+        "XCIN": mim(22),
+        "XRFB": poly("res_high_po", 3),
+        "XROFF": poly("res_high_po", 200),
+        "XP1": mos("pfet_01v8_lvt", 20, 0.35, 4),
+        "XN1": mos("nfet_01v8_lvt", 10, 0.15, 2),
+        "XP2": mos("pfet_01v8_lvt", 30, 0.35, 6),
+        "XN2": mos("nfet_01v8_lvt", 15, 0.15, 3),
+        "XP5": mos("pfet_01v8", 50, 0.15, 10),
+        "XN5": mos("nfet_01v8", 25, 0.15, 5),
+        "XP6": mos("pfet_01v8", 80, 0.15, 16),
+        "XN6": mos("nfet_01v8", 40, 0.15, 8),
+        "XP3": mos("pfet_01v8", 150, 0.15, 30),
+        "XN3": mos("nfet_01v8", 75, 0.15, 15),
+        "XP4": mos("pfet_01v8", 250, 0.15, 50),
+        "XN4": mos("nfet_01v8", 125, 0.15, 25),
+        "XGD": mos("nfet_01v8", 5, 0.15),
         # cascode gate: doubler clocked by G and GB, clamp to the driver supply, pull-up,
         # pull-down in power-down, decoupling
-        "XCP1": {"model": "cap_mim_m3_1", "W": 20, "L": 20, "MF": 1},
-        "XCP2": {"model": "cap_mim_m3_1", "W": 20, "L": 20, "MF": 1},
-        "XQ1": {"model": "nfet_01v8_lvt", "W": 10, "L": 0.15, "nf": 2, "mult": 1},
-        "XQ2": {"model": "nfet_01v8_lvt", "W": 10, "L": 0.15, "nf": 2, "mult": 1},
-        "XQ3": {"model": "pfet_01v8_lvt", "W": 20, "L": 0.35, "nf": 4, "mult": 1},
-        "XQ4": {"model": "pfet_01v8_lvt", "W": 20, "L": 0.35, "nf": 4, "mult": 1},
-        "XK": {"model": "nfet_01v8", "W": 200, "L": 0.15, "nf": 40, "mult": 1},
-        "XK2": {"model": "nfet_01v8_lvt", "W": 200, "L": 0.15, "nf": 40, "mult": 1},
-        "XRPU": {"model": "res_xhigh_po", "W": 0.35, "L": 175, "mult": 1},
-        "XGCD": {"model": "nfet_g5v0d10v5", "W": 2, "L": 0.5, "nf": 1, "mult": 1},
-        "XCGC": {"model": "cap_mim_m3_1", "W": 50, "L": 50, "MF": 1},
+        "XCP1": mim(20),
+        "XCP2": mim(20),
+        "XQ1": mos("nfet_01v8_lvt", 10, 0.15, 2),
+        "XQ2": mos("nfet_01v8_lvt", 10, 0.15, 2),
+        "XQ3": mos("pfet_01v8_lvt", 20, 0.35, 4),
+        "XQ4": mos("pfet_01v8_lvt", 20, 0.35, 4),
+        "XK": mos("nfet_01v8", 200, 0.15, 40),
+        "XK2": mos("nfet_01v8_lvt", 200, 0.15, 40),
+        "XRPU": poly("res_xhigh_po", 175),
+        "XGCD": mos("nfet_g5v0d10v5", 2, 0.5),
+        "XCGC": mim(50),
     }
 
     return {
