@@ -1,8 +1,4 @@
-"""The tran and rest benches' arithmetic, on stand-in stages of known output (a second calculation).
-
-Each stand-in drives OUT, MID and the MIM nodes from ideal sources and draws its supply
-currents through resistors, so every figure follows from a hand calculation in the comments.
-"""
+"""The tran and rest benches on stand-in stages whose figures follow from the comments' arithmetic."""
 
 import math
 import re

@@ -135,3 +135,11 @@ def test_tran_bench_takes_the_record_off_block_values():
     assert float(params["pin_dbm"]) == pytest.approx(record["pin"]["dbm"])
     rest = (ROOT / "benches/rest.sp").read_text()
     assert f"Lf pa drain {record['offblock']['lfeed_h'] * 1e9:g}n" in rest
+
+
+def test_size_command_writes_the_record_and_refuses_a_bad_spec(tmp_path, capsys):
+    from wicpa import cli
+    assert cli.main(["size", "--build", str(tmp_path)]) == 0
+    assert stage.read(tmp_path / "sizing/classe_stage.json")["devices"] == stage.size()["devices"]
+    assert cli.main(["size", "--build", str(tmp_path / "bad"), "--q", "0"]) == 1
+    assert "Q must be above 0" in capsys.readouterr().err

@@ -23,12 +23,18 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="default: every cell")
     ap.add_argument("--build", default="build", help="build folder (default build)")
     ap.add_argument("--root", default=".", help="project root, for xschem/ (default .)")
+    defaults = stage.StageSpec()
+    ap.add_argument("--vdd", type=float, default=defaults.vdd_v, help=f"V (default {defaults.vdd_v})")
+    ap.add_argument("--f0", type=float, default=defaults.f0_hz, help=f"Hz (default {defaults.f0_hz:g})")
+    ap.add_argument("--load", type=float, default=defaults.r_load_ohm, help=f"ohm (default {defaults.r_load_ohm:g})")
+    ap.add_argument("--q", type=float, default=defaults.q, help=f"loaded Q of L0 and C0 (default {defaults.q:g})")
     args = ap.parse_args(argv)
     out = Path(args.build)
     root = Path(args.root)
     try:
         if args.what == "size":
-            print(f"wicpa size: {stage.write(stage.size(), out / RECORD)}")
+            spec = stage.StageSpec(vdd_v=args.vdd, f0_hz=args.f0, r_load_ohm=args.load, q=args.q)
+            print(f"wicpa size: {stage.write(stage.size(spec), out / RECORD)}")
             return 0
         if args.what == "schematic":
             for path in classe_stage.write_schematics(stage.read(out / RECORD), root):
