@@ -41,9 +41,9 @@ failed is on the pending list, and is not signed off.
     make signoff     # the main job: install, build every layout and netlist, sign them off
     make test        # install, then the tests (pytest)
 
-Each installs the package and pytest on first use, in a virtual environment under `build/venv`. `make signoff` signs off the primitives
-(SIGNOFF PASS) and the stage, whose run ends SIGNOFF OPEN while its layout is missing and
-rows are missed on the schematic; only SIGNOFF PASS is signed off. `.ci/run` runs the tests,
+Each installs the package and pytest on first use, in a virtual environment under
+`build/venv`. `make signoff` signs off the primitives (SIGNOFF PASS) and the stage, whose run
+ends SIGNOFF OPEN while its layout is missing; only SIGNOFF PASS is signed off. `.ci/run` runs the tests,
 builds every layout and netlist, runs `signoff run` on each configuration (from a clean clone,
 with an empty HOME) and prints `signoff/pending`.
 

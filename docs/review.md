@@ -8,17 +8,17 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 
 | id | finding, in short | held by |
 |---|---|---|
-| R1 | Sokal's infinite choke at 50 ohm cannot reach 9 dBm at ss, 1.35 V, 125 C; finite DC feed chosen | held: the finite feed is the design's network (`wicpa/sizing/finite_feed.py`, `benches/tran.sp`); Sokal's relations stay as the tested reference (`tests/test_sizing.py`). The power rows are still missed at the 1.35 V corners on the schematic (`docs/design.md`) |
+| R1 | Sokal's infinite choke at 50 ohm cannot reach 9 dBm at ss, 1.35 V, 125 C; finite DC feed chosen | held: the finite feed is the design's network (`wicpa/sizing/finite_feed.py`, `benches/tran.sp`); Sokal's relations stay as the tested reference (`tests/test_sizing.py`). On the schematic the power rows are met at every corner, with 0.5 dB to spare at ff, 1.35 V, 125 C (`docs/design.md`) |
 | R2 | Sokal's shunt C is below the stack's own drain capacitance; refusal must name both numbers | held: `wicpa.sizing.stage.size` refuses, naming both numbers, a stack whose charge exceeds the finite feed's 0.894 pF (`tests/test_stage_sizing.py`, one finger past the limit and one inside) |
 | R3 | Magic's extraction holds no junction capacitance; device drain C from an ngspice run of the extracted CascodePair | open: step 4 |
 | R4 | open_shunt_cap fails spec:vds_cascode, not spec:vds_switch | open: step 7 (fault entry); the row is fixed in `signoff/pending` as wicpa:todo:fault_open_shunt_cap |
 | R5 | halved_switch_width halves the whole stack | open: the fault lands in step 7 (row wicpa:todo:fault_halved_switch_width); the schematic study of a halved stack is in `docs/design.md` |
-| R6 | the feed's series resistance sits in the DC path; its drop under 3 % of VDD | held at the design current: 23.3 mA x 1.22 ohm = 28 mV, 1.9 % of 1.5 V (`tests/test_stage_sizing.py`); at the lossless network's current it is 3.33 %, kept as a listed miss in `tests/test_sizing.py` |
+| R6 | the feed's series resistance sits in the DC path; its drop under 3 % of VDD | held at the design current: the 3.45 nH feed's 1.76 ohm x 22.5 mA = 39.7 mV, 2.6 % of 1.5 V (`tests/test_stage_sizing.py`); at the lossless network's current it is 3.33 %, kept as a listed miss in `tests/test_sizing.py` |
 | R7 | simulation budget in transient-equivalents, element caps, benchmark report | open: `benches/tran.sp` runs 165 periods at T/100 or finer, at least 16,500 points, over the 15,000-point budget (row wicpa:todo:tran_budget); the element caps and `runs/benchmark.md` come with the extracted block (step 7) |
 | R8 | ngspice must run one thread | held: `[spice] init = ["set num_threads=1"]` in `signoff/primitives.toml`; `OMP_NUM_THREADS=1` in `.ci/run` and the Makefile; the test `tests/test_bench_switch_ron.py` runs ngspice with `OMP_NUM_THREADS=1` |
-| R9 | a pending row under a signoff check with nothing failing fails the run | held: `signoff/pending` holds no row under a signoff check (no `classe_stage:*` row while that configuration does not exist); unbuilt parts are `wicpa:todo:ITEM` rows; `signoff lock` passes in `.ci/run` |
+| R9 | a pending row under a signoff check with nothing failing fails the run | held: `signoff/pending` holds `classe_stage:spec:*` rows only while their items fail (the layout is missing), and `signoff run` checks that; unbuilt parts are `wicpa:todo:ITEM` rows; `signoff lock` passes in `.ci/run` |
 | R10 | the later releases stand as open rows and hold back the first release | held: rows wicpa:todo:vga_driver and wicpa:todo:classe_diff |
-| R11 | build steps were several times three hours | held: the plan's eleven steps; this is step 1 |
+| R11 | build steps were several times three hours | held: the plan's eleven steps; this change is step 2 |
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | partly held: the schematic gates the driver's supply with the header XH (`xschem/classe_driver.sch`); the bench off is step 8 |
 | S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the schematic: bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples (`signoff run signoff/classe_stage.toml`); the driver's layout is step 5 |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage; the 5 V figure is not yet checked against the kit's documents (step 4, MimArray) |
@@ -54,9 +54,9 @@ commands and every figure are in `runs/review2/README.md`.
 
 | id | finding, in short | held by |
 |---|---|---|
-| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | partly held: the sizing takes the stack's charge from `runs/drain-charge` and refuses a stack over the 0.894 pF; the chosen stack leaves a 0.19 pF MIM (21 %), and the power rows are missed at 1.35 V (`docs/design.md`, row wicpa:todo:shunt_c_bound); the extracted pair is steps 3 and 4 |
+| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | partly held: the sizing takes the stack's charge from `runs/drain-charge` and refuses a stack over the 0.894 pF; the chosen stack leaves a 0.153 pF MIM (17 %); opened on the schematic, it lets the cascode reach only 4.44 V, so open_shunt_cap would not fail vds_cascode (`runs/design-study/variants.txt`, row wicpa:todo:shunt_c_bound); the extracted pair is steps 3 and 4 |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss and budgets | held on the schematic: 1 Mohm res_xhigh_po ladders across each unit (`xschem/classe_stage.sch`); the long run of the middle nodes waits for the stage's layout |
-| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured on the schematic: the driver's supply power against the stage's in `docs/design.md`; not yet a row (the driver's configuration, step 5) |
-| C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.5 V at every corner (`signoff run signoff/classe_stage.toml`) |
+| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured on the schematic, not met: the driver takes 0.45 of the stage's DC power at ss, 1.35 V, 125 C (`docs/design.md`, row wicpa:todo:design_targets); not yet a row of its own (the driver's configuration, step 5) |
+| C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.27 V at every corner (`signoff run signoff/classe_stage.toml`) |
 | C5 | a 0.5 mA rest limit could not show that G rests low | held on the schematic: locked rows rest_current (10 uA) and rest_gate (50 mV) over 13 corners and 20 samples, bench `rest` |
 
