@@ -2,12 +2,11 @@
 
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).parents[1] / "benches"
+from decks import run_deck
+
 HEADER = ".param vdd = 1.5\n.param f0 = 2.44e9\n.param qind = 30\n"
 
 # L0 = 2 x 50 / (2 pi 2.44e9) = 6.5227 nH, X0 = 100 ohm at f0 and 200 ohm at 2 f0, R0 = X0 / 30
@@ -45,14 +44,7 @@ Vc0m C0M VSS {mim['c0m']}
 
 
 def run(tmp_path, bench: str, stub: str, said: list | None = None) -> dict:
-    deck = (BENCHES / bench).read_text().splitlines()
-    deck.insert(1, HEADER + stub)
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=300)
-    if said is not None:
-        said.append(out.stdout + out.stderr)
-    return dict((k, float(v)) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M))
+    return run_deck(tmp_path, bench, HEADER + stub, said)
 
 
 def test_tran_figures_of_a_known_output(tmp_path):

@@ -5,9 +5,9 @@ from pathlib import Path
 
 from wicpa import magic, schematic
 from wicpa.cells import PRIMITIVE_CELLS
-from wicpa.primitives import SwitchArray
+from wicpa.primitives import CascodePair, PowerStrap, SwitchArray
 
-PRIMITIVES = {"SwitchArray": SwitchArray}
+PRIMITIVES = {"SwitchArray": SwitchArray, "PowerStrap": PowerStrap, "CascodePair": CascodePair}
 
 
 def layout(name: str, build: Path) -> Path:

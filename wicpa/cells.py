@@ -1,13 +1,17 @@
-"""The primitive cells that wicpa builds and signs off (signoff configuration for the primitives).
+"""The primitive cells that wicpa builds and signs off (signoff/primitives.toml)."""
 
-Parameters only: the layout path (wicpa.primitives) and the schematic writer
-(wicpa.schematic) each read them and share no other code.
-"""
-
+# Parameters only: the layout path (wicpa.primitives) and the schematic writer (wicpa.schematic)
+# each read them and share no other code.  Sizes in um, currents in mA.  The large pair takes
+# the sizing record's switch and cascode widths; its peak current is the stage's (docs/design.md).
 PRIMITIVE_CELLS = {
-    # name: (primitive, parameters in um)
     "sw_thin_nf4": ("SwitchArray", {"device": "nfet_01v8", "w_um": 5.0, "l_um": 0.15, "nf": 4}),
     "sw_thin_nf40": ("SwitchArray", {"device": "nfet_01v8", "w_um": 5.0, "l_um": 0.15, "nf": 40}),
     "sw_thick_nf4": ("SwitchArray", {"device": "nfet_g5v0d10v5", "w_um": 5.0, "l_um": 0.5, "nf": 4}),
     "sw_thick_nf48": ("SwitchArray", {"device": "nfet_g5v0d10v5", "w_um": 5.0, "l_um": 0.5, "nf": 48}),
+    "sw_thin_nf40_m3": ("SwitchArray", {"device": "nfet_01v8", "w_um": 5.0, "l_um": 0.15, "nf": 40,
+                                        "strap_layers": ["metal1", "metal2", "metal3"], "peak_ma": 40.0}),
+    "cas_40_80": ("CascodePair", {"thin_um": 40.0, "thick_um": 80.0, "subarrays": 2, "finger_um": 5.0,
+                                  "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"]}),
+    "cas_400_840": ("CascodePair", {"thin_um": 400.0, "thick_um": 840.0, "subarrays": 4, "finger_um": 5.0,
+                                    "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"]}),
 }

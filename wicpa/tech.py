@@ -1,10 +1,8 @@
-"""SKY130 rule values and Magic type names used by wicpa's generators.
+"""SKY130 rule values (nm, under the kit's rule names) and Magic type names."""
 
-Every rule value a generator uses lives here and nowhere else, in nm, under
-the kit's rule name (SkyWater SKY130 periphery rules, as written in the kit's
-Magic technology file sky130A.tech, section "drc", where each check names its
-rule).  A planted fault may change one of these values.
-"""
+# Every rule value a generator uses lives here and nowhere else.  The names are those of the
+# SkyWater SKY130 periphery rules, as the kit's Magic technology file quotes them in its drc
+# section.
 
 GRID = 5  # nm, manufacturing grid (x.1b)
 
@@ -48,6 +46,50 @@ M1_W = 140              # m1.1         metal1 width
 M1_SP = 140             # m1.2         metal1 spacing
 M1_ENC_MCON = 30        # m1.4         metal1 enclosure of mcon
 M1_ENC_MCON_1D = 60     # m1.5         metal1 enclosure of mcon, one direction
+M1_WIDE = 3000          # m1.3b        above this width, the wide spacing applies
+M1_WIDE_SP = 280        # m1.3b        spacing of metal1 wider than 3 um
+
+# ---- via1 and metal2
+VIA1 = 150              # via.1a       via1 size
+VIA1_SP = 170           # via.2        via1 spacing
+M1_ENC_VIA1 = 55        # via.4a       metal1 enclosure of via1
+M1_ENC_VIA1_1D = 85     # via.5a       metal1 enclosure of via1, one direction
+M2_W = 140              # m2.1
+M2_SP = 140             # m2.2
+M2_WIDE_SP = 280        # m2.3b
+M2_ENC_VIA1 = 55        # m2.4
+M2_ENC_VIA1_1D = 85     # m2.5
+
+# ---- via2 and metal3
+VIA2 = 200              # via2.1a
+VIA2_SP = 200           # via2.2
+M2_ENC_VIA2 = 40        # via2.4
+M2_ENC_VIA2_1D = 85     # via2.4a
+M3_W = 300              # m3.1
+M3_SP = 300             # m3.2
+M3_WIDE_SP = 400        # m3.3d
+M3_ENC_VIA2 = 65        # m3.4
+
+# ---- via3 and metal4
+VIA3 = 200              # via3.1
+VIA3_SP = 200           # via3.2
+M3_ENC_VIA3 = 60        # via3.4
+M3_ENC_VIA3_1D = 90     # via3.5
+M4_W = 300              # m4.1
+M4_SP = 300             # m4.2
+M4_WIDE_SP = 400        # m4.5b
+M4_ENC_VIA3 = 65        # m4.3
+
+# ---- via4 and metal5
+VIA4 = 800              # via4.1
+VIA4_SP = 800           # via4.2
+M4_ENC_VIA4 = 190       # via4.4
+M5_W = 1600             # m5.1
+M5_SP = 1600            # m5.2
+M5_ENC_VIA4 = 310       # m5.3
+
+# ---- thin and thick oxide devices side by side
+LV_MV_DIFF_SP = 360     # diff/tap.22 + diff/tap.23  LV diffusion to MV diffusion
 
 # ---- shared source or drain strip of a finger array, as the kit's xschem MOS symbols take it
 DIFF_STRIP_NM = 290
@@ -84,12 +126,52 @@ DEVICES = {
     },
 }
 
+# ---- the metal stack, bottom up: min width, spacing, wide spacing (nm), sheet resistance
+# (ohm/sq, from the kit's technology LEF named below)
+METALS = {
+    "metal1": {"rule": "m1.1", "w": M1_W, "sp": M1_SP, "wide_sp": M1_WIDE_SP, "ohm_sq": 0.125},
+    "metal2": {"rule": "m2.1", "w": M2_W, "sp": M2_SP, "wide_sp": M2_WIDE_SP, "ohm_sq": 0.125},
+    "metal3": {"rule": "m3.1", "w": M3_W, "sp": M3_SP, "wide_sp": M3_WIDE_SP, "ohm_sq": 0.047},
+    "metal4": {"rule": "m4.1", "w": M4_W, "sp": M4_SP, "wide_sp": M4_WIDE_SP, "ohm_sq": 0.047},
+    "metal5": {"rule": "m5.1", "w": M5_W, "sp": M5_SP, "wide_sp": M5_SP, "ohm_sq": 0.0285},
+}
+
+# Vias, each under the metal above it.  Magic draws a via as a contact area whose edge is the
+# lower metal's enclosure ("border"); the cuts fill it, centred.  "inset" keeps the area that
+# far inside both metals, for the one-direction enclosures and the upper metal's.
+VIAS = {
+    "metal1": {"type": "via1", "cut": VIA1, "sp": VIA1_SP, "border": M1_ENC_VIA1,
+               "inset": max(M1_ENC_VIA1_1D, M2_ENC_VIA1, M2_ENC_VIA1_1D) - M1_ENC_VIA1},
+    "metal2": {"type": "via2", "cut": VIA2, "sp": VIA2_SP, "border": M2_ENC_VIA2,
+               "inset": max(M2_ENC_VIA2_1D, M3_ENC_VIA2) - M2_ENC_VIA2},
+    "metal3": {"type": "via3", "cut": VIA3, "sp": VIA3_SP, "border": M3_ENC_VIA3,
+               "inset": max(M3_ENC_VIA3_1D, M4_ENC_VIA3) - M3_ENC_VIA3},
+    "metal4": {"type": "via4", "cut": VIA4, "sp": VIA4_SP, "border": M4_ENC_VIA4,
+               "inset": M5_ENC_VIA4 - M4_ENC_VIA4},
+}
+
+# ---- current density limits
+# From the kit's technology LEF of the sky130_fd_sc_hd library (nominal corner), layers met1 to
+# met5 and via to via4: DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS, both stated at a
+# junction temperature of 90 C.  mA per um of width; a via's figure is mA per cut (average).
+DENSITY_TJ_C = 90.0
+CURRENT_DENSITY_MA_UM = {
+    "metal1": {"average": 2.8, "rms": 6.1},
+    "metal2": {"average": 2.8, "rms": 6.1},
+    "metal3": {"average": 6.8, "rms": 14.9},
+    "metal4": {"average": 6.8, "rms": 14.9},
+    "metal5": {"average": 10.17, "rms": 22.34},
+}
+VIA_CURRENT_MA = {"via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+
 # ---- Magic type names of the routing layers
 POLY = "poly"
 PCON = "pc"
 LI = "li"
 MCON_T = "mcon"
 M1 = "metal1"
+M2 = "metal2"
+VIA1_T = "via1"
 
 
 def snap(nm: float) -> int:

@@ -1,17 +1,4 @@
-"""SwitchArray: a multi-finger nfet on one shared diffusion.
-
-    nf gate fingers run vertically over one diffusion of height w; the nf + 1
-    diffusion strips alternate source, drain, source, ..., so both end strips are
-    sources (nf even).  Every strip has a column of contacts, li and mcon, and a
-    metal1 finger: drain fingers rise to the drain comb above the array, source
-    fingers fall to the source comb below it.  The gate fingers join a poly strap
-    at the top and at the bottom; li over each strap runs out to a metal1 rail on
-    each side, so both straps and both rails are the one gate net G.  Below the
-    source comb, a p-tap strip of the array's own is the body B (until the guard
-    rings of the stage exist).
-
-    Ports (labels on metal1): D, G, S, B.  Sizes in um at the interface, nm inside.
-"""
+"""SwitchArray: fingers of one nfet on a shared diffusion."""
 
 from dataclasses import dataclass
 
@@ -37,6 +24,9 @@ class SwitchArray:
     l_um: float          # gate length
     nf: int              # fingers, even: both end strips are sources
     comb_um: float = 1.0  # height of the drain and source combs (metal1)
+    tap: str = "below"    # body strip below the source comb, "above" the drain comb, or "none"
+    strap_layers: tuple[str, ...] = ()  # combs strapped by PowerStrap, metal1 first
+    peak_ma: float = 0.0  # the straps' current
 
     def __post_init__(self):
         if self.device not in tech.DEVICES:
@@ -53,10 +43,17 @@ class SwitchArray:
             raise SizeError(f"l = {self.l_um} um is under {self.device}'s minimum {d['l_min'] / 1000} um ({rule})")
         if self.comb_um * 1000 < tech.M1_W - 1e-6:
             raise SizeError(f"comb = {self.comb_um} um is under metal1's minimum width {tech.M1_W / 1000} um (m1.1)")
+        if self.tap not in ("below", "above", "none"):
+            raise SizeError(f"tap = '{self.tap}': below, above or none")
         w, l, comb = _nm(self.w_um, "w"), _nm(self.l_um, "l"), _nm(self.comb_um, "comb")
         object.__setattr__(self, "_w", w)
         object.__setattr__(self, "_l", l)
         object.__setattr__(self, "_comb", comb)
+        if self.strap_layers:
+            if tuple(self.strap_layers)[:1] != ("metal1",) or len(self.strap_layers) < 2:
+                raise SizeError(f"strap layers {', '.join(self.strap_layers)}: the combs are metal1, "
+                                "strapped on metal2 and above")
+            object.__setattr__(self, "_comb", max(comb, self.strap().least_width_nm))
 
     # ---- derived sizes, nm
     @property
@@ -103,9 +100,43 @@ class SwitchArray:
         start = a + tech.snap((b - a - span) / 2)
         return [start + k * step for k in range(n)]
 
+    def strap(self, width_nm: int | None = None):
+        """The comb strap, over the drain comb's length (the shorter comb)."""
+        from wicpa.primitives.strap import PowerStrap
+        length = self.contact_x(self.nf - 1)[1] - self.contact_x(1)[0] + 2 * tech.M1_ENC_MCON
+        return PowerStrap(self.peak_ma, tuple(self.strap_layers), length_um=length / 1000,
+                          width_um=None if width_nm is None else width_nm / 1000, limit="rms")
+
+    @property
+    def comb_sp_nm(self) -> int:
+        """Spacing around a comb: the wide-metal rule once the comb passes 3 um (m1.3b)."""
+        return tech.M1_WIDE_SP if self._comb > tech.M1_WIDE else tech.M1_SP
+
+    @property
+    def rail_w_nm(self) -> int:
+        """Gate rail: wide enough for an mcon, and for a via1 from a gate bus above."""
+        return max(tech.MCON + 2 * tech.M1_ENC_MCON, tech.VIA1 + 2 * tech.M1_ENC_VIA1)
+
     def draw(self, name: str) -> Cell:
-        d = tech.DEVICES[self.device]
         c = Cell(name)
+        at = self.place(c, 0, 0)
+        top = tech.M1
+        if self.strap_layers:
+            strap = self.strap(self._comb)
+            for comb in ("drain_comb", "source_comb"):
+                strap.paint(c, *at[comb])
+            top = self.strap_layers[-1]
+        c.port("D", top, *at["drain_comb"])
+        c.port("G", tech.M1, *at["rail_l"])
+        c.port("S", top, *at["source_comb"])
+        c.port("B", tech.M1, *at["tap_m1"])
+        return c
+
+    def place(self, cell: Cell, ox: int, oy: int) -> dict[str, tuple[int, int, int, int]]:
+        """Draws the array with its diffusion's lower left corner at (ox, oy); returns its metal1
+        pieces (drain_comb, source_comb, rail_l, rail_r, tap_m1, outline), moved there."""
+        c = _Moved(cell, ox, oy)
+        d = tech.DEVICES[self.device]
         w, nf = self._w, self.nf
         xd = self.diff_x1
 
@@ -135,11 +166,12 @@ class SwitchArray:
         cxn = self.contact_x(nf)[1]
         finger_x0 = cx0 - tech.M1_ENC_MCON
         finger_xn = cxn + tech.M1_ENC_MCON
-        rail_w = tech.MCON + 2 * tech.M1_ENC_MCON
+        rail_w = self.rail_w_nm
+        rail_enc = (rail_w - tech.MCON) // 2
         rail_l = (finger_x0 - tech.M1_SP - rail_w, finger_x0 - tech.M1_SP)
         rail_r = (finger_xn + tech.M1_SP, finger_xn + tech.M1_SP + rail_w)
-        mcon_rail_l = rail_l[0] + tech.M1_ENC_MCON
-        mcon_rail_r = rail_r[0] + tech.M1_ENC_MCON
+        mcon_rail_l = rail_l[0] + rail_enc
+        mcon_rail_r = rail_r[0] + rail_enc
         li_gx0 = min(mcon_rail_l, sx0)
         li_gx1 = max(mcon_rail_r + tech.MCON, sx1)
 
@@ -161,8 +193,9 @@ class SwitchArray:
             c.paint(tech.M1, x0, rail_y0, x1, rail_y1)
 
         # combs: drain above the gate rails, source below them
-        drain_y0 = max(m_hi, rail_y1) + tech.M1_SP
-        source_y1 = min(m_lo, rail_y0) - tech.M1_SP
+        sp = self.comb_sp_nm
+        drain_y0 = max(m_hi, rail_y1) + sp
+        source_y1 = min(m_lo, rail_y0) - sp
         drain_comb = (self.contact_x(1)[0] - tech.M1_ENC_MCON, drain_y0,
                       self.contact_x(nf - 1)[1] + tech.M1_ENC_MCON, drain_y0 + self._comb)
         source_comb = (finger_x0, source_y1 - self._comb, finger_xn, source_y1)
@@ -182,22 +215,37 @@ class SwitchArray:
             else:       # source
                 c.paint(tech.M1, fx0, source_comb[1], fx1, m_hi)
 
-        # body: a p-tap strip below the source comb, li, mcon and metal1
-        ty = source_comb[1] - tech.M1_SP - tech.M1_ENC_MCON - tech.MCON   # contact row
-        tap_x0, tap_x1 = rail_l[0], rail_r[1]
-        c.paint(d["tap"], tap_x0, ty - tech.TAP_ENC_LICON_1D, tap_x1, ty + tech.LICON + tech.TAP_ENC_LICON_1D)
-        tx0, tx1 = tap_x0 + tech.TAP_ENC_LICON_1D, tap_x1 - tech.TAP_ENC_LICON_1D
-        c.paint(tech.LI, tx0, ty, tx1, ty + tech.LICON)
-        for x in self._row(tx0 + tech.LI_ENC_LICON_1D, tx1 - tech.LI_ENC_LICON_1D, tech.LICON, tech.LICON_SP):
-            c.paint(d["tapc"], x, ty, x + tech.LICON, ty + tech.LICON)
-        for x in self._row(tx0 + tech.M1_ENC_MCON_1D, tx1 - tech.M1_ENC_MCON_1D, tech.MCON, tech.MCON_SP):
-            c.paint(tech.MCON_T, x, ty, x + tech.MCON, ty + tech.MCON)
-        tap_m1 = (tx0, ty - tech.M1_ENC_MCON, tx1, ty + tech.MCON + tech.M1_ENC_MCON)
-        c.paint(tech.M1, *tap_m1)
+        # body: a p-tap strip beyond one comb, li, mcon and metal1
+        tap_m1 = None
+        if self.tap != "none":
+            if self.tap == "below":
+                ty = source_comb[1] - sp - tech.M1_ENC_MCON - tech.MCON   # contact row
+            else:
+                ty = drain_comb[3] + sp + tech.M1_ENC_MCON
+            tap_x0, tap_x1 = rail_l[0], rail_r[1]
+            c.paint(d["tap"], tap_x0, ty - tech.TAP_ENC_LICON_1D, tap_x1, ty + tech.LICON + tech.TAP_ENC_LICON_1D)
+            tx0, tx1 = tap_x0 + tech.TAP_ENC_LICON_1D, tap_x1 - tech.TAP_ENC_LICON_1D
+            c.paint(tech.LI, tx0, ty, tx1, ty + tech.LICON)
+            for cx in self._row(tx0 + tech.LI_ENC_LICON_1D, tx1 - tech.LI_ENC_LICON_1D, tech.LICON, tech.LICON_SP):
+                c.paint(d["tapc"], cx, ty, cx + tech.LICON, ty + tech.LICON)
+            for cx in self._row(tx0 + tech.M1_ENC_MCON_1D, tx1 - tech.M1_ENC_MCON_1D, tech.MCON, tech.MCON_SP):
+                c.paint(tech.MCON_T, cx, ty, cx + tech.MCON, ty + tech.MCON)
+            tap_m1 = (tx0, ty - tech.M1_ENC_MCON, tx1, ty + tech.MCON + tech.M1_ENC_MCON)
+            c.paint(tech.M1, *tap_m1)
 
-        # ports on metal1
-        c.port("D", tech.M1, *drain_comb)
-        c.port("G", tech.M1, rail_l[0], rail_y0, rail_l[1], rail_y1)
-        c.port("S", tech.M1, *source_comb)
-        c.port("B", tech.M1, *tap_m1)
-        return c
+        top = tap_m1[3] if self.tap == "above" else drain_comb[3]
+        bottom = tap_m1[1] if self.tap == "below" else source_comb[1]
+        pieces = {"drain_comb": drain_comb, "source_comb": source_comb, "rail_l": (rail_l[0], rail_y0, rail_l[1], rail_y1),
+                  "rail_r": (rail_r[0], rail_y0, rail_r[1], rail_y1), "tap_m1": tap_m1,
+                  "outline": (rail_l[0], bottom, rail_r[1], top)}
+        return {k: (None if v is None else (v[0] + ox, v[1] + oy, v[2] + ox, v[3] + oy)) for k, v in pieces.items()}
+
+
+class _Moved:
+    """A cell seen through an offset: paint() takes coordinates relative to (x, y)."""
+
+    def __init__(self, cell: Cell, x: int, y: int):
+        self.cell, self.x, self.y = cell, x, y
+
+    def paint(self, layer: str, x0: int, y0: int, x1: int, y1: int):
+        self.cell.paint(layer, x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)

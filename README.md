@@ -1,18 +1,18 @@
 # wicpa
 
 A Python library of SKY130 layout primitives for RF power amplifiers (multi-finger switch
-arrays with shared diffusion and gate straps on both ends; later cascode pairs, cap_mim_m3_1
-arrays, guard rings and power straps), and the power-amplifier blocks built from them. The
-first release is one laid-out class E output stage with its driver at 2.44 GHz into 50 ohm, for
-2.4 GHz sensor-node transmitters on a 1.35-1.65 V rail, -40 to 125 C, signed off over corners
-and mismatch after extraction. The specification is locked in `signoff/classe_stage.limits.toml`
-`signoff/classe_driver.limits.toml` and `signoff/primitives.limits.toml`.
+arrays, cascode pairs and power straps; later cap_mim_m3_1 arrays and guard rings), and the
+power-amplifier blocks built from them. The first release is one laid-out class E output stage
+with its driver at 2.44 GHz into 50 ohm, for 2.4 GHz sensor-node transmitters on a 1.35-1.65 V
+rail, -40 to 125 C, signed off over corners and mismatch after extraction. The specification is
+locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml` and
+`signoff/primitives.limits.toml`.
 
 ## What is built today
 
-- The first primitive, `SwitchArray` (`wicpa/primitives/switch.py`), in four signed-off cells:
-  `sw_thin_nf4` and `sw_thin_nf40` (nfet_01v8, 5 um fingers, l 0.15 um), `sw_thick_nf4` and
-  `sw_thick_nf48` (nfet_g5v0d10v5, 5 um fingers, l 0.5 um).
+- The primitives `SwitchArray`, `PowerStrap` and `CascodePair` (`wicpa/primitives/`) in seven
+  signed-off cells: four switch arrays, one with its combs strapped to metal3, and two cascode
+  pairs, 40 um / 80 um and the stage's 400 um / 840 um (`docs/primitives.md`).
 - The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
   the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
 - The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
@@ -21,8 +21,8 @@ and mismatch after extraction. The specification is locked in `signoff/classe_st
   specification on the schematic until the layout exists. The design and its figures are in
   `docs/design.md`.
 
-Everything else of the specification (the other primitives, the layouts of the stage and the
-driver, the bands and power-down benches, the faults and the views) is not built yet and stands
+Everything else of the specification (the guard rings and MIM arrays, the layouts of the stage
+and the driver, the bands and power-down benches, the faults and the views) is not built yet and stands
 as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
 schematic at the 13 corners and in the 20 mismatch samples (`docs/design.md`); the rows stay
 open until the layout is built and extracted.
@@ -51,16 +51,17 @@ with an empty HOME) and prints `signoff/pending`.
 
     wicpa/tech.py         rule values (nm, each with the kit's rule name) and Magic type names
     wicpa/tcl.py          Magic Tcl writer;  wicpa/magic.py  runs Magic in a run folder
-    wicpa/primitives/     SwitchArray
+    wicpa/primitives/     SwitchArray, PowerStrap, CascodePair
     wicpa/cells.py        the primitive cells' parameters
     wicpa/schematic.py    their SPICE schematics, written apart from the layout path
     wicpa/sizing/         Sokal, finite feed, the stage's sizing record
     wicpa/blocks/         classe_stage: the stage and driver schematics from the record
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, tran, rest
     signoff/              signoff configurations, the locked limits, pending
-    docs/design.md        the design study;  docs/review.md  the review table
+    docs/design.md        the design study;  docs/primitives.md  the primitive cells
+    docs/review.md        the review table
     runs/                 short reports of runs, each with its command
     tests/                pytest; tests/cases own inputs, tests/fixtures files from elsewhere
 

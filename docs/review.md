@@ -54,7 +54,7 @@ commands and every figure are in `runs/review2/README.md`.
 
 | id | finding, in short | held by |
 |---|---|---|
-| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | partly held: the sizing takes the stack's charge from `runs/drain-charge` and refuses a stack over the 0.894 pF; the chosen stack leaves a 0.153 pF MIM (17 %); opened on the schematic, it lets the cascode reach only 4.44 V, so open_shunt_cap would not fail vds_cascode (`runs/design-study/variants.txt`, row wicpa:todo:shunt_c_bound); the extracted pair is steps 3 and 4 |
+| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | partly held: the sizing takes the stack's charge from `runs/drain-charge` and refuses a stack over the 0.894 pF; the chosen stack leaves a 0.153 pF MIM (17 %); opened on the schematic, it lets the cascode reach only 4.44 V, so open_shunt_cap would not fail vds_cascode (`runs/design-study/variants.txt`, row wicpa:todo:shunt_c_bound). The wiring part is measured: the extracted stage-size pair cas_400_840 adds 13.7 to 37.9 % over its bare devices with G and GC at vdd (bench stack_ron, `signoff run signoff/primitives.toml`; `docs/primitives.md`, hand calculation in `runs/stack-wiring`); the stretch row's 25 % is missed (row wicpa:todo:pair_wiring). The drain charge of the extracted pair and the resized stack are step 3's study |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss and budgets | held on the schematic: 1 Mohm res_xhigh_po ladders across each unit (`xschem/classe_stage.sch`); the long run of the middle nodes waits for the stage's layout |
 | C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured on the schematic, not met: the driver takes 0.45 of the stage's DC power at ss, 1.35 V, 125 C (`docs/design.md`, row wicpa:todo:design_targets); not yet a row of its own (the driver's configuration, step 5) |
 | C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.27 V at every corner (`signoff run signoff/classe_stage.toml`) |

@@ -1,0 +1,94 @@
+# Primitive cells
+
+wicpa draws every device and wire of its blocks from a few primitives, each a Python class that
+checks its parameters against the kit's rules (`wicpa/tech.py`) and paints Magic types. Each
+primitive is signed off in cells of several sizes (`signoff/primitives.toml`), with schematics
+written apart from the layout (`wicpa/schematic.py`), so that LVS compares two descriptions.
+
+## SwitchArray
+
+An nfet_01v8 or nfet_g5v0d10v5 with `nf` fingers of width `w` on one shared diffusion. The
+strips alternate source and drain, both end strips are sources, and each strip has one column
+of licon, li and mcon under a metal1 finger. Drain fingers rise to a metal1 comb above the
+array and source fingers fall to one below it. The gates join poly straps at both ends, whose li
+runs out to a metal1 rail on each side. A p-tap strip (the body) sits below the source comb, or
+above the drain comb, or is left out. The rails are wide enough for a via1, so that a gate bus
+on metal2 can land on them.
+
+With `strap_layers` and `peak_ma`, both combs are PowerStraps: the comb height is the strap
+width, and the upper layers and vias lie over the comb.
+
+## PowerStrap
+
+A strap on adjacent layers from metal1 to metal5, with via arrays between them, whose width is
+the least of:
+
+- the current density limit of each layer, for the layer's part of the current (the layers
+  share it by sheet conductance),
+- enough via cuts between each pair of layers for the current of the layers above, over the
+  strap's length,
+- the width rules of the layers and one row of cuts.
+
+The densities are those of the kit's technology LEF (sky130_fd_sc_hd, nominal corner, layers
+met1 to met5 and via to via4), stated at a junction temperature of 90 C: average and RMS limits
+per um of width, and an average limit per via cut. The kit states no figure above 90 C, so a
+strap asked for at a higher temperature is refused. We size the pairs' straps from the peak
+current against the RMS limit of the metals and the average limit of the vias, which holds the average and RMS limits at 90 C with room (for
+the stage: 110 mA peak, 43.2 mA RMS and 30.6 mA average at most, `runs/switch-current`). Note
+that at 125 C the electromigration lifetime is shorter than the kit's figures assume; no
+derating is applied, because the kit gives none.
+
+## CascodePair
+
+The class E switch: `subarrays` columns, each a thin nfet_01v8 array under a thick
+nfet_g5v0d10v5 array. The switch's drain comb and the cascode's source comb are one metal1
+region, MID, bridged across the columns. The source comb (S), MID and the drain comb (D) are
+PowerStraps sized from the pair's peak current. A metal2 bus across the middle of each row joins
+the gate rails through via1: G for the switches, GC for the cascodes. The switch's body strip
+lies below S and the cascode's above D; a metal1 bar on the left joins them (B). The
+thick-oxide marker is written by Magic around the thick devices; the switch's and the
+cascode's diffusions are kept 360 nm apart at least (diff/tap.22 + diff/tap.23), which the
+layout meets with several um to spare.
+
+| port | layer | net |
+|---|---|---|
+| D | top strap layer | cascode drain |
+| G | metal2 | switch gates |
+| GC | metal2 | cascode gates |
+| S | top strap layer | switch source |
+| B | metal1 | body (p-substrate taps) |
+| MID (label) | top strap layer | switch drain and cascode source |
+
+## Signed-off cells
+
+All seven cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and are
+characterised on Magic's RC extraction at the three primitive corners (`signoff run
+signoff/primitives.toml`, SIGNOFF PASS). On-resistance is measured with the gates at vdd and
+50 mV across (`benches/switch_ron.sp`, `benches/stack_ron.sp`); the wiring share is the
+extracted cell's on-resistance over that of the same bare devices, less one.
+
+| cell | device | area (um2) | Ron tt / ss_lv_hot / ff_hv_cold (ohm) | wiring share tt / ss_lv_hot / ff_hv_cold (%) |
+|---|---|---|---|---|
+| sw_thin_nf4 | nfet_01v8 4 x 5 um | 26.1 | 71.2 / 101.0 / 53.0 | 49.4 / 31.0 / 77.9 |
+| sw_thin_nf40 | nfet_01v8 40 x 5 um | 160.9 | 6.87 / 9.83 / 5.08 | 44.1 / 27.4 / 70.4 |
+| sw_thin_nf40_m3 | as sw_thin_nf40, combs strapped to metal3 for 40 mA | 180.6 | 6.85 / 9.80 / 5.06 | 43.6 / 27.1 / 69.7 |
+| sw_thick_nf4 | nfet_g5v0d10v5 4 x 5 um | 39.8 | 296 / 505 / 190 | 8.8 / 5.1 / 14.2 |
+| sw_thick_nf48 | nfet_g5v0d10v5 48 x 5 um | 341.6 | 24.9 / 42.3 / 16.1 | 9.8 / 5.6 / 15.8 |
+| cas_40_80 | 8 x 5 um under 16 x 5 um, 2 columns, straps to metal2 for 10 mA | 245.4 | 109.1 / 176.4 / 73.5 | 19.4 / 11.4 / 31.1 |
+| cas_400_840 | 80 x 5 um under 168 x 5 um, 4 columns, straps to metal3 for 110 mA | 3688.7 | 10.89 / 17.35 / 7.46 | 23.5 / 13.7 / 37.9 |
+
+The stage-size pair takes the sizing record's widths (400 um switch, 840 um cascode, 5 um
+fingers). Its straps are 4.2 um wide, with 15,418 via1 and 9,490 via2 cuts.
+
+Strapping the combs of the 40-finger switch to metal3 changes its on-resistance by 0.3 %, so
+the comb is not where the wiring sits. The wiring of a thin switch is in its fingers: one
+column of contacts a strip, and the diffusion and li along it. The cascode's share is small
+because its own channel resistance is large with its gate at vdd; in the stage, GC is at 1.9 to
+2.8 V and the cascode's channel is smaller, so the wiring's share of the stage's switch is larger
+than in this table. The stretch limit of 25 % is missed by every thin switch and by both pairs
+at ff_hv_cold (`signoff/pending`); a hand calculation of the small pair's wiring is in
+`runs/stack-wiring`.
+
+## Not built yet
+
+PtapRing, DnwRing and MimArray, and the ring count check (`signoff/pending`).
