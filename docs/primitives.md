@@ -87,7 +87,11 @@ because its own channel resistance is large with its gate at vdd; in the stage, 
 2.8 V and the cascode's channel is smaller, so the wiring's share of the stage's switch is larger
 than in this table. The stretch limit of 25 % is missed by every thin switch and by both pairs
 at ff_hv_cold (`signoff/pending`); a hand calculation of the small pair's wiring is in
-`runs/stack-wiring`.
+`runs/stack-wiring`. It gives 12.3 ohm against the extraction's 17.7 ohm at tt. Nearly all of the
+difference sits in the end strips of each sub-array, which serve one finger: Magic's resistance
+extraction feeds them at one point halfway up the strip, so each such finger sees about 93 ohm
+of diffusion and contacts against 19 ohm when the strip is fed along its length. The extracted
+wiring share is therefore somewhat pessimistic for cells with few fingers a sub-array.
 
 ## Not built yet
 
