@@ -5,7 +5,7 @@ stack_ron: cascode pairs' on-resistance at G = GC = vdd, Vds = 50 mV, against th
 
 Vg g 0 {vdd}
 Xa da g g 0 0 cas_40_80
-Xb db g g 0 0 cas_400_840
+Xb db g g 0 0 cas_400_760
 Va da 0 {vds}
 Vb db 0 {vds}
 
@@ -13,7 +13,7 @@ Vb db 0 {vds}
 XMa1 ma g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8
 XMa2 ra g ma 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=16
 XMb1 mb g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=80
-XMb2 rb g mb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=168
+XMb2 rb g mb 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=152
 Vra ra 0 {vds}
 Vrb rb 0 {vds}
 
@@ -24,8 +24,8 @@ let ron_b = 0.05 / (-i(Vb))
 let pct_a = 100 * (ron_a * (-i(Vra)) / 0.05 - 1)
 let pct_b = 100 * (ron_b * (-i(Vrb)) / 0.05 - 1)
 echo "ron_cas_40_80_ohm = $&ron_a"
-echo "ron_cas_400_840_ohm = $&ron_b"
+echo "ron_cas_400_760_ohm = $&ron_b"
 echo "ron_cas_40_80_wiring_pct = $&pct_a"
-echo "ron_cas_400_840_wiring_pct = $&pct_b"
+echo "ron_cas_400_760_wiring_pct = $&pct_b"
 .endc
 .end

@@ -38,7 +38,7 @@ PAIRS = DEVICES + """
 .subckt cas_40_80 D G GC S B
 R1 D S 25
 .ends
-.subckt cas_400_840 D G GC S B
+.subckt cas_400_760 D G GC S B
 R1 D S 1.5
 .ends
 """
@@ -58,11 +58,11 @@ def test_switch_ron_of_known_resistances(tmp_path):
 
 def test_stack_ron_of_known_resistances(tmp_path):
     fig = run_deck(tmp_path, "stack_ron.sp", PAIRS)
-    # references in series: 100 / 8 + 100 / 16 = 18.75 ohm; 100 / 80 + 100 / 168 = 1.84524 ohm
+    # references in series: 100 / 8 + 100 / 16 = 18.75 ohm; 100 / 80 + 100 / 152 = 1.90789 ohm
     assert abs(fig["ron_cas_40_80_ohm"] - 25) < 1e-3
     assert abs(fig["ron_cas_40_80_wiring_pct"] - 33.333) < 1e-2      # 25 / 18.75 - 1
-    assert abs(fig["ron_cas_400_840_ohm"] - 1.5) < 1e-4
-    assert abs(fig["ron_cas_400_840_wiring_pct"] + 18.710) < 1e-2    # 1.5 / 1.84524 - 1, below its reference
+    assert abs(fig["ron_cas_400_760_ohm"] - 1.5) < 1e-4
+    assert abs(fig["ron_cas_400_760_wiring_pct"] + 21.379) < 1e-2    # 1.5 / 1.90789 - 1, below its reference
 
 
 def test_missing_cell_prints_no_figure(tmp_path):

@@ -50,7 +50,7 @@ def test_smallest_legal_fingers_build():
 def test_hand_count_of_a_small_pair():
     # 20 um of switch and 40 um of cascode in 5 um fingers, two sub-arrays:
     # 4 nfet fingers (2 a sub-array) and 8 mvnfet fingers (4 a sub-array)
-    pair = CascodePair(20, 40, subarrays=2)
+    pair = CascodePair(20, 40, subarrays=2, gate_lines=False)
     tcl = pair.draw("hand").script()
     assert len(_painted(tcl, "nfet")) == 4
     assert len(_painted(tcl, "mvnfet")) == 8
@@ -59,6 +59,14 @@ def test_hand_count_of_a_small_pair():
     # via1: one area a strap, one on each gate rail (2 rails x 2 rows x 2 sub-arrays)
     assert len(_painted(tcl, "metal2")) == 3 + 2
     assert len(_painted(tcl, "via1")) == 3 + 8
+
+    # with the cascode's gate lines: a metal2 line over each of its two gate straps in each
+    # sub-array (4 more), and on each line a via1 at every gate and on both rails, (4 + 2) x 4
+    lined = CascodePair(20, 40, subarrays=2).draw("lined").script()
+    assert len(_painted(lined, "metal2")) == 3 + 2 + 4
+    assert len(_painted(lined, "via1")) == 3 + 8 + 6 * 4
+    # an mcon from the li strap at every cascode gate: 8 gates x 2 straps more
+    assert len(_painted(lined, "mcon")) == len(_painted(tcl, "mcon")) + 16
 
     labels = _labels(tcl)
     assert [(t, n) for t, _, _, n in labels] == [
@@ -106,7 +114,7 @@ def test_stage_size_pair_takes_the_sizing_record():
     from wicpa.cells import PRIMITIVE_CELLS
     from wicpa.sizing import stage
     devices = stage.size(stage.StageSpec())["devices"]
-    p = PRIMITIVE_CELLS["cas_400_840"][1]
+    p = PRIMITIVE_CELLS["cas_400_760"][1]
     switch, cascode = devices["XM1"], devices["XM2"]
     assert (switch["model"], cascode["model"]) == ("nfet_01v8", "nfet_g5v0d10v5")
     assert p["finger_um"] == switch["W"] == cascode["W"]

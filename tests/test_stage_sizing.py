@@ -15,16 +15,27 @@ from wicpa.xschem import netlist, netlist_devices
 ROOT = Path(__file__).parents[1]
 
 
-def test_shunt_mim_is_total_less_device():
+def test_schematic_mim_stands_in_for_the_wiring():
     record = stage.size()
     shunt = record["shunt"]
-    # 0.685 / (2 pi 2.44e9 x 50) = 0.8936 pF; 0.882 fF/um x 840 um = 0.7409 pF; MIM 0.1527 pF
+    # 0.685 / (2 pi 2.44e9 x 50) = 0.8936 pF; 0.885 fF/um x 760 um = 0.6726 pF of devices and
+    # 0.233 fF/um x 760 um = 0.1771 pF of wiring; the schematic's MIM 0.8936 - 0.6726 = 0.2210 pF,
+    # 24.7 % of the total; 0.2210 - 0.1771 = 0.0439 pF left beside the layout's wiring
     assert shunt["total_f"] == pytest.approx(0.8936e-12, rel=1e-3)
-    assert shunt["device_f"] == pytest.approx(0.7409e-12, rel=1e-3)
-    assert shunt["mim_f"] == pytest.approx(0.1527e-12, rel=2e-3)
-    # two units in series, each twice the MIM: sqrt(0.3055 pF / 2 fF) - 0.15 = 12.21 um
-    assert record["devices"]["XCS1"]["W"] == pytest.approx(12.21, abs=0.01)
+    assert shunt["device_f"] == pytest.approx(0.6726e-12, rel=1e-3)
+    assert shunt["wiring_f"] == pytest.approx(0.1771e-12, rel=1e-3)
+    assert shunt["mim_f"] == pytest.approx(0.2210e-12, rel=2e-3)
+    assert shunt["mim_share"] == pytest.approx(0.247, abs=1e-3)
+    assert shunt["layout_mim_f"] == pytest.approx(0.0439e-12, rel=2e-2)
+    # two units in series, each twice the MIM: sqrt(0.4420 pF / 2 fF) - 0.15 = 14.72 um
+    assert record["devices"]["XCS1"]["W"] == pytest.approx(14.72, abs=0.01)
     assert shunt["drawn_f"] == pytest.approx(shunt["mim_f"], rel=2e-3)
+
+
+def test_no_shunt_mim_when_none_is_asked():
+    record = stage.size(stage.StageSpec(shunt_units=0))
+    assert record["shunt"]["mim_f"] == 0 and record["shunt"]["mim_share"] == 0
+    assert not {"XCS1", "XCS2", "XRS1", "XRS2"} & set(record["devices"])
 
 
 def test_series_arm_is_detuned_by_x0():
@@ -46,22 +57,27 @@ def test_feed_below_the_network_value_is_refused():
 def test_cascode_whose_charge_exceeds_the_shunt_c_is_refused():
     total = stage.size()["shunt"]["total_f"]
     finger = stage.StageSpec().finger_um
+    per_um = stage.DRAIN_CHARGE_F_PER_UM + stage.WIRING_F_PER_UM
     # the widest cascode that fits, in whole fingers, and one finger more
-    fits = floor(total / stage.DRAIN_CHARGE_F_PER_UM / finger) * finger
+    fits = floor(total / per_um / finger) * finger
     too_wide = fits + finger
     assert stage.size(stage.StageSpec(cascode_um=fits, thin_um=fits / 2 - (fits / 2) % finger))
     with pytest.raises(SizingError) as refused:
         stage.size(stage.StageSpec(cascode_um=too_wide))
     said = str(refused.value)
     assert f"{stage.DRAIN_CHARGE_F_PER_UM * too_wide * 1e12:.3f} pF" in said
+    assert f"{stage.WIRING_F_PER_UM * too_wide * 1e12:.3f} pF" in said
     assert f"{total * 1e12:.3f} pF" in said
 
 
 def test_wiring_counts_against_the_shunt_c():
     spec = stage.StageSpec()
-    room = stage.size(spec)["shunt"]["mim_f"]
+    room = stage.size(spec)["shunt"]["layout_mim_f"]
+    # the wiring per um that takes exactly the MIM's room, and a little more
+    per_um = spec.wiring_f_per_um + room / spec.cascode_um
     with pytest.raises(SizingError, match="wiring"):
-        stage.size(stage.StageSpec(wiring_f=room * 1.001))
+        stage.size(stage.StageSpec(wiring_f_per_um=per_um * 1.001))
+    assert stage.size(stage.StageSpec(wiring_f_per_um=per_um * 0.99))
 
 
 def test_mim_unit_under_the_kit_minimum_is_refused():
@@ -140,6 +156,12 @@ def test_tran_bench_takes_the_record_off_block_values():
 def test_size_command_writes_the_record_and_refuses_a_bad_spec(tmp_path, capsys):
     from wicpa import cli
     assert cli.main(["size", "--build", str(tmp_path)]) == 0
-    assert stage.read(tmp_path / "sizing/classe_stage.json")["devices"] == stage.size()["devices"]
+    record = stage.read(tmp_path / "sizing/classe_stage.json")
+    assert record["devices"] == stage.size()["devices"]
+    shunt = record["shunt"]
+    said = capsys.readouterr().out
+    assert f"MIM {shunt['mim_f'] * 1e12:.3f} pF ({100 * shunt['mim_share']:.0f} % of it)" in said
+    assert f"wiring takes {shunt['wiring_f'] * 1e12:.3f} pF" in said
+    assert f"leaving {shunt['layout_mim_f'] * 1e12:.3f} pF" in said
     assert cli.main(["size", "--build", str(tmp_path / "bad"), "--q", "0"]) == 1
     assert "Q must be above 0" in capsys.readouterr().err

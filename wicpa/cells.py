@@ -12,6 +12,6 @@ PRIMITIVE_CELLS = {
                                         "strap_layers": ["metal1", "metal2", "metal3"], "peak_ma": 40.0}),
     "cas_40_80": ("CascodePair", {"thin_um": 40.0, "thick_um": 80.0, "subarrays": 2, "finger_um": 5.0,
                                   "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"]}),
-    "cas_400_840": ("CascodePair", {"thin_um": 400.0, "thick_um": 840.0, "subarrays": 4, "finger_um": 5.0,
+    "cas_400_760": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,
                                     "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"]}),
 }

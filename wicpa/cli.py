@@ -34,7 +34,13 @@ def main(argv=None) -> int:
     try:
         if args.what == "size":
             spec = stage.StageSpec(vdd_v=args.vdd, f0_hz=args.f0, r_load_ohm=args.load, q=args.q)
-            print(f"wicpa size: {stage.write(stage.size(spec), out / RECORD)}")
+            record = stage.size(spec)
+            shunt = record["shunt"]
+            print(f"wicpa size: shunt C {shunt['total_f'] * 1e12:.3f} pF = stack {shunt['device_f'] * 1e12:.3f} pF"
+                  f" + MIM {shunt['mim_f'] * 1e12:.3f} pF ({100 * shunt['mim_share']:.0f} % of it) on the schematic;"
+                  f" the layout's wiring takes {shunt['wiring_f'] * 1e12:.3f} pF of the MIM's share,"
+                  f" leaving {shunt['layout_mim_f'] * 1e12:.3f} pF")
+            print(f"wicpa size: {stage.write(record, out / RECORD)}")
             return 0
         if args.what == "schematic":
             for path in classe_stage.write_schematics(stage.read(out / RECORD), root):

@@ -23,15 +23,15 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=MID}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=G}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 W=5 L=0.5 nf=1 mult=168 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 W=5 L=0.5 nf=1 mult=152 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 lab=DRAIN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 lab=GC}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=MID}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS1 model=cap_mim_m3_1 W=12.21 L=12.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS1 model=cap_mim_m3_1 W=14.715 L=14.715 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l15 lab=DRAIN}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l16 lab=CSM}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CS2 model=cap_mim_m3_1 W=12.21 L=12.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CS2 model=cap_mim_m3_1 W=14.715 L=14.715 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=CSM}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 300 0 0 {name=RS1 W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}

@@ -15,17 +15,30 @@ run() {
         | grep '^tran ' | sed "s/^tran /$name /"
 }
 
-# opened shunt MIM: its top plate lifted off DRAIN in the netlist
+# opened shunt MIM: its top plate lifted off DRAIN in the netlist, where the design draws one
 mkdir -p "$work/open_shunt" && cp -r "$root"/{benches,signoff,xschem,wicpa,pyproject.toml} "$work/open_shunt/"
 (cd "$work/open_shunt" && python3 -m wicpa.cli size --build build >/dev/null \
-    && python3 -m wicpa.cli netlist classe_stage --build build >/dev/null \
-    && sed -i 's/^XCS1 DRAIN CSM /XCS1 OPEN CSM /' build/netlist/classe_stage.spice)
-run open_shunt
+    && python3 -m wicpa.cli netlist classe_stage --build build >/dev/null)
+if grep -q '^XCS1 DRAIN CSM ' "$work/open_shunt/build/netlist/classe_stage.spice"; then
+    sed -i 's/^XCS1 DRAIN CSM /XCS1 OPEN CSM /' "$work/open_shunt/build/netlist/classe_stage.spice"
+    run open_shunt
+else
+    echo "open_shunt: not run, the design draws no shunt MIM"
+fi
 
-# stack halved in the sizing record (thin 200 um, cascode 420 um), MIM resized, schematic rebuilt
+# stack halved in the sizing record (switch and cascode), schematic rebuilt
 mkdir -p "$work/half_stack" && cp -r "$root"/{benches,signoff,xschem,wicpa,pyproject.toml} "$work/half_stack/"
+python3 - "$work/half_stack/wicpa/sizing/stage.py" <<'PY'
+import re, sys
+path = sys.argv[1]
+text = open(path).read()
+text, thin = re.subn(r"^(    thin_um: float = )(\S+)", lambda m: f"{m[1]}{float(m[2]) / 2}", text, flags=re.M)
+text, cascode = re.subn(r"^(    cascode_um: float = )(\S+)", lambda m: f"{m[1]}{float(m[2]) / 2}", text, flags=re.M)
+if not thin == cascode == 1:
+    sys.exit("variants.sh: no thin_um or cascode_um default in stage.py")
+open(path, "w").write(text)
+PY
 (cd "$work/half_stack" \
-    && sed -i 's/^    thin_um: float = 400.0 /    thin_um: float = 200.0 /; s/^    cascode_um: float = 840.0 /    cascode_um: float = 420.0 /' wicpa/sizing/stage.py \
     && python3 -m wicpa.cli size --build build >/dev/null && python3 -m wicpa.cli schematic --build build >/dev/null \
     && python3 -m wicpa.cli netlist classe_stage --build build >/dev/null)
 run half_stack

@@ -77,9 +77,15 @@ STAGE = [
 ]
 
 
+# drawn only when the sizing record holds them
+OPTIONAL = {"XCS1", "XCS2", "XRS1", "XRS2"}
+
+
 def instances(table, devices: dict) -> list[Instance]:
     built = []
     for name, pins in table:
+        if name in OPTIONAL and name not in devices:
+            continue
         params = dict(devices[name])
         model = params.pop("model")
         built.append(Instance(name[1:], f"{KIT}/{model}.sym", pins, {"model": model, **params}))

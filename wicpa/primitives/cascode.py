@@ -33,6 +33,7 @@ class CascodePair:
     thick_finger_um: float | None = None  # cascode finger width, default the switch's
     peak_ma: float = 10.0               # peak drain current, for the straps
     strap_layers: tuple[str, ...] = ("metal1", "metal2")
+    gate_lines: bool = True             # metal2 along the cascode's gate straps (GC)
     thin_l_um: float = 0.15
     thick_l_um: float = 0.5
     thin_device: str = THIN
@@ -63,7 +64,7 @@ class CascodePair:
                                   limit="rms").least_width_nm
             thin = SwitchArray(self.thin_device, self.finger_um, self.thin_l_um, nt // k, comb_um=comb / 1000, tap="below")
             thick = SwitchArray(self.thick_device, thick_finger, self.thick_l_um, nk // k, comb_um=comb / 1000,
-                                tap="above")
+                                tap="above", gate_lines=self.gate_lines)
             object.__setattr__(self, "_thin", thin)
             object.__setattr__(self, "_thick", thick)
         object.__setattr__(self, "_nf", (nt, nk))

@@ -26,6 +26,7 @@ class SwitchArray:
     comb_um: float = 1.0  # height of the drain and source combs (metal1)
     tap: str = "below"    # body strip below the source comb, "above" the drain comb, or "none"
     strap_layers: tuple[str, ...] = ()  # combs strapped by PowerStrap, metal1 first
+    gate_lines: bool = False  # metal2 along both gate straps, tied to the li at every gate
     peak_ma: float = 0.0  # the straps' current
 
     def __post_init__(self):
@@ -49,6 +50,11 @@ class SwitchArray:
         object.__setattr__(self, "_w", w)
         object.__setattr__(self, "_l", l)
         object.__setattr__(self, "_comb", comb)
+        if self.gate_lines:
+            gap = self.pitch_nm - tech.LICON - 2 * tech.M1_ENC_MCON
+            if gap < self.pad_w_nm + 2 * tech.M1_SP:
+                raise SizeError(f"gate lines need {self.pad_w_nm + 2 * tech.M1_SP} nm between metal1 fingers "
+                                f"for a via1 pad (via.4a, m1.2); this array leaves {gap} nm")
         if self.strap_layers:
             if tuple(self.strap_layers)[:1] != ("metal1",) or len(self.strap_layers) < 2:
                 raise SizeError(f"strap layers {', '.join(self.strap_layers)}: the combs are metal1, "
@@ -106,6 +112,16 @@ class SwitchArray:
         length = self.contact_x(self.nf - 1)[1] - self.contact_x(1)[0] + 2 * tech.M1_ENC_MCON
         return PowerStrap(self.peak_ma, tuple(self.strap_layers), length_um=length / 1000,
                           width_um=None if width_nm is None else width_nm / 1000, limit="rms")
+
+    @property
+    def pad_w_nm(self) -> int:
+        """Metal1 pad between two fingers: a via1 with its enclosure (via.4a)."""
+        return tech.VIA1 + 2 * tech.M1_ENC_VIA1
+
+    @property
+    def pad_h_nm(self) -> int:
+        """The pad's other side: the one-direction enclosure of via1 (via.5a)."""
+        return tech.VIA1 + 2 * tech.M1_ENC_VIA1_1D
 
     @property
     def comb_sp_nm(self) -> int:
@@ -189,6 +205,25 @@ class SwitchArray:
             c.paint(tech.POLY, x0, bot_strap[1], x1, 0)
         rail_y0 = bot_strap[0] + tech.POLY_ENC_LICON - tech.M1_ENC_MCON_1D
         rail_y1 = top_strap[0] + tech.POLY_ENC_LICON + tech.MCON + tech.M1_ENC_MCON_1D
+
+        # gate lines: at every gate, mcon, a metal1 pad and via1 from the li strap up to a metal2
+        # line along the strap; the line lands on both rails too
+        if self.gate_lines:
+            for (y0, y1) in (top_strap, bot_strap):
+                ly_mid = y0 + tech.POLY_ENC_LICON + tech.LICON // 2
+                py0, py1 = ly_mid - self.pad_h_nm // 2, ly_mid + self.pad_h_nm // 2
+                vy0 = ly_mid - tech.VIA1 // 2 - tech.M1_ENC_VIA1
+                via_h = tech.VIA1 + 2 * tech.M1_ENC_VIA1
+                for i in range(nf):
+                    gx = sum(self.gate_x(i)) // 2
+                    c.paint(tech.MCON_T, gx - tech.MCON // 2, ly_mid - tech.MCON // 2,
+                            gx + tech.MCON // 2, ly_mid + tech.MCON // 2)
+                    c.paint(tech.M1, gx - self.pad_w_nm // 2, py0, gx + self.pad_w_nm // 2, py1)
+                    c.paint(tech.VIA1_T, gx - self.pad_w_nm // 2, vy0, gx + self.pad_w_nm // 2, vy0 + via_h)
+                for (x0, x1) in (rail_l, rail_r):
+                    c.paint(tech.VIA1_T, x0, vy0, x1, vy0 + via_h)
+                c.paint(tech.M2, rail_l[0], py0, rail_r[1], py1)
+                rail_y0, rail_y1 = min(rail_y0, py0), max(rail_y1, py1)
         for (x0, x1) in (rail_l, rail_r):
             c.paint(tech.M1, x0, rail_y0, x1, rail_y1)
 

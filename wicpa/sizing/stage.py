@@ -10,9 +10,11 @@ from wicpa.sizing.errors import SizingError
 from wicpa.sizing.finite_feed import finite_feed, inductor_rs
 
 # Stack drain charge from 0 to 3.6 VDD, switch off, cascode gate at VDD + 0.55 V, per um of
-# cascode width with the thin switch at half that width; the largest of tt, ss (1.35 V, 125 C)
-# and ff (1.65 V, -40 C) in runs/drain-charge (0.847, 0.882 and 0.826 fF/um).
-DRAIN_CHARGE_F_PER_UM = 0.882e-15
+# cascode width with the switch at about half that width; the largest corner, ss (1.35 V, 125 C),
+# of runs/pair-charge: the bare devices (0.885 fF/um), and the extracted cas_400_760 less them,
+# its wiring (0.233 fF/um).
+DRAIN_CHARGE_F_PER_UM = 0.885e-15
+WIRING_F_PER_UM = 0.233e-15
 
 # Stage DC current at tt, 1.5 V, 27 C: tran on the schematic (signoff run signoff/classe_stage.toml)
 DESIGN_IDC_A = 0.0225
@@ -28,10 +30,10 @@ class StageSpec:
     pin_dbm: float = -3.0          # available power of the 50 ohm source
     lfeed_h: float = 3.45e-9       # off-block feed, between the network's finite feed and a choke
     thin_um: float = 400.0         # nfet_01v8 switch, l 0.15
-    cascode_um: float = 840.0      # nfet_g5v0d10v5 cascode, l 0.5
+    cascode_um: float = 760.0      # nfet_g5v0d10v5 cascode, l 0.5
     finger_um: float = 5.0
-    wiring_f: float = 0.0          # extracted wiring at DRAIN; none on the schematic
-    shunt_units: int = 2           # MIM units in series, each at most 5 V
+    wiring_f_per_um: float = WIRING_F_PER_UM   # extracted wiring at DRAIN, per um of cascode
+    shunt_units: int = 2           # MIM units in series at DRAIN, each at most 5 V; 0: none drawn
     c0_units: int = 2
     x0_ohm: float = -40.0          # series arm's reactance at f0 (L0 less C0)
 
@@ -68,23 +70,45 @@ def poly(model: str, l: float) -> dict:
     return {"model": model, "W": 0.35, "L": l, "mult": 1}
 
 
+# Last four stages of the driver for a 400 um switch: pfet fingers of 5 um, nfets half as wide
+TAPER_P_FINGERS = {"5": 10, "6": 16, "3": 30, "4": 50}
+TAPER_LOAD_UM = 400.0
+
+
+def taper(thin_um: float) -> dict:
+    """The driver's taper, scaled to the switch's gate; at least two pfet fingers a stage."""
+    stages = {}
+    for stage, fingers in TAPER_P_FINGERS.items():
+        p = max(2, 2 * round(fingers * thin_um / TAPER_LOAD_UM / 2))
+        stages[f"XP{stage}"] = mos("pfet_01v8", 5 * p, 0.15, p)
+        stages[f"XN{stage}"] = mos("nfet_01v8", 5 * p // 2, 0.15, p // 2)
+    return stages
+
+
 def size(spec: StageSpec = StageSpec()) -> dict:
     network = finite_feed(spec.vdd_v, spec.r_load_ohm, spec.f0_hz, spec.q, spec.qind)
 
-    # Shunt C: network total less the stack's drain charge and the wiring
+    # Shunt C: network total less the stack's drain charge and its wiring. Until the stage is laid
+    # out, the schematic's MIM also stands in for the wiring, which only the layout draws.
     device_f = DRAIN_CHARGE_F_PER_UM * spec.cascode_um
-    shunt_f = network.c_shunt_f - device_f - spec.wiring_f
-    if shunt_f <= 0:
-        raise SizingError(f"the stack's drain capacitance {device_f * 1e12:.3f} pF plus wiring "
-                          f"{spec.wiring_f * 1e12:.3f} pF exceeds the network's shunt C "
-                          f"{network.c_shunt_f * 1e12:.3f} pF")
+    wiring_f = spec.wiring_f_per_um * spec.cascode_um
+    layout_f = network.c_shunt_f - device_f - wiring_f
+    if layout_f < 0:
+        raise SizingError(f"the stack's drain charge {device_f * 1e12:.3f} pF plus its wiring "
+                          f"{wiring_f * 1e12:.3f} pF is {(device_f + wiring_f) * 1e12:.3f} pF, over the "
+                          f"network's shunt C {network.c_shunt_f * 1e12:.3f} pF")
+    shunt_f = layout_f + wiring_f
     # The feed may move from the network's value towards a choke, not below it
     if spec.lfeed_h < network.lfeed_h * (1 - 1e-3):
         raise SizingError(f"feed {spec.lfeed_h * 1e9:.3f} nH is under the network's "
                           f"{network.lfeed_h * 1e9:.3f} nH")
     rs_feed_ohm = inductor_rs(spec.lfeed_h, spec.f0_hz, spec.qind)
 
-    shunt_side = mim_side_um(shunt_f * spec.shunt_units)
+    shunt_mim = {}
+    if spec.shunt_units:
+        shunt_side = mim_side_um(shunt_f * spec.shunt_units)
+        shunt_mim = {"XCS1": mim(shunt_side), "XCS2": mim(shunt_side),
+                     "XRS1": poly("res_xhigh_po", tech.LADDER_L_UM), "XRS2": poly("res_xhigh_po", tech.LADDER_L_UM)}
     # C0 is drawn below resonance with L0, so the series arm is capacitive at f0 (x0 < 0). With
     # the stack's on-resistance this raised output and efficiency at 1.35 V (docs/design.md).
     omega = 2 * pi * spec.f0_hz
@@ -105,11 +129,10 @@ def size(spec: StageSpec = StageSpec()) -> dict:
         # stage
         "XM1": {**mos("nfet_01v8", finger, 0.15, 1, thin), **shared},
         "XM2": {**mos("nfet_g5v0d10v5", finger, 0.5, 1, cascode), **shared},
-        "XCS1": mim(shunt_side),
-        "XCS2": mim(shunt_side),
+        **shunt_mim,
         "XC01": mim(c0_side),
         "XC02": mim(c0_side),
-        **{name: poly("res_xhigh_po", tech.LADDER_L_UM) for name in ("XRS1", "XRS2", "XR01", "XR02")},
+        **{name: poly("res_xhigh_po", tech.LADDER_L_UM) for name in ("XR01", "XR02")},
         # driver: enable, supply header and its decoupling
         "XE1": mos("pfet_01v8", 2, 0.15),
         "XE2": mos("nfet_01v8", 1, 0.15),
@@ -123,14 +146,7 @@ def size(spec: StageSpec = StageSpec()) -> dict:
         "XN1": mos("nfet_01v8_lvt", 10, 0.15, 2),
         "XP2": mos("pfet_01v8_lvt", 30, 0.35, 6),
         "XN2": mos("nfet_01v8_lvt", 15, 0.15, 3),
-        "XP5": mos("pfet_01v8", 50, 0.15, 10),
-        "XN5": mos("nfet_01v8", 25, 0.15, 5),
-        "XP6": mos("pfet_01v8", 80, 0.15, 16),
-        "XN6": mos("nfet_01v8", 40, 0.15, 8),
-        "XP3": mos("pfet_01v8", 150, 0.15, 30),
-        "XN3": mos("nfet_01v8", 75, 0.15, 15),
-        "XP4": mos("pfet_01v8", 250, 0.15, 50),
-        "XN4": mos("nfet_01v8", 125, 0.15, 25),
+        **taper(spec.thin_um),
         "XGD": mos("nfet_01v8", 5, 0.15),
         # cascode gate: doubler clocked by G and GB, clamp to the driver supply, pull-up,
         # pull-down in power-down, decoupling
@@ -155,10 +171,11 @@ def size(spec: StageSpec = StageSpec()) -> dict:
         "shunt": {
             "total_f": network.c_shunt_f,
             "device_f": device_f,
-            "wiring_f": spec.wiring_f,
-            "mim_f": shunt_f,
-            "mim_share": shunt_f / network.c_shunt_f,
-            "drawn_f": mim_f(shunt_side) / spec.shunt_units,
+            "wiring_f": wiring_f,
+            "mim_f": shunt_f if spec.shunt_units else 0.0,
+            "mim_share": shunt_f / network.c_shunt_f if spec.shunt_units else 0.0,
+            "layout_mim_f": layout_f,
+            "drawn_f": mim_f(shunt_side) / spec.shunt_units if spec.shunt_units else 0.0,
         },
         "c0": {"network_f": network.c0_f, "target_f": c0_f, "drawn_f": mim_f(c0_side) / spec.c0_units},
         "offblock": {

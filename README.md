@@ -12,20 +12,24 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 
 - The primitives `SwitchArray`, `PowerStrap` and `CascodePair` (`wicpa/primitives/`) in seven
   signed-off cells: four switch arrays, one with its combs strapped to metal3, and two cascode
-  pairs, 40 um / 80 um and the stage's 400 um / 840 um (`docs/primitives.md`).
+  pairs, 40 um / 80 um and the stage's 400 um / 760 um (`docs/primitives.md`). The pairs' drain
+  charge is measured on their extraction and held to the class E network's shunt capacitance.
 - The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
   the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
 - The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
   `xschem/classe_driver.sch`), generated from the record by `make schematic` and netlisted by
   xschem, with the benches `tran` and `rest`. `signoff/classe_stage.toml` holds every row of the
   specification on the schematic until the layout exists. The design and its figures are in
-  `docs/design.md`.
+  `docs/design.md`; the stack's sizing against its extracted charge and wiring is in
+  `runs/stack-study`.
 
 Everything else of the specification (the guard rings and MIM arrays, the layouts of the stage
-and the driver, the bands and power-down benches, the faults and the views) is not built yet and stands
-as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
+and the driver, the bands and power-down benches, most faults and the views) is not built yet
+and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
 schematic at the 13 corners and in the 20 mismatch samples (`docs/design.md`); the rows stay
-open until the layout is built and extracted.
+open until the layout is built and extracted. With the extracted stack in place of the bare
+devices the stage misses the power and efficiency rows (`runs/stack-study`, row
+wicpa:todo:stack_extracted).
 
 ## Tools it needs
 
@@ -58,7 +62,7 @@ with an empty HOME) and prints `signoff/pending`.
     wicpa/blocks/         classe_stage: the stage and driver schematics from the record
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, stack_ron, tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), tran, rest
     signoff/              signoff configurations, the locked limits, pending
     docs/design.md        the design study;  docs/primitives.md  the primitive cells
     docs/review.md        the review table

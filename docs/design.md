@@ -2,15 +2,15 @@
 
 The stage is a cascode class E switch driven by an inverter chain, into 50 ohm at 2.44 GHz from
 a 1.35 to 1.65 V rail. A thin nfet_01v8 switch (400 um, l 0.15) sits under a thick
-nfet_g5v0d10v5 cascode (840 um, l 0.5). Their common node is MID, the switch's gate is G and the
+nfet_g5v0d10v5 cascode (760 um, l 0.5), drawn as the primitive cell cas_400_760. Their common node is MID, the switch's gate is G and the
 cascode's gate is GC. DRAIN carries a shunt cap_mim_m3_1 capacitor to VSS and the series
 capacitor C0 to OUT. The feed inductor from the DRAIN supply and the resonator inductor L0 from
 OUT to the load are off-block. The driver and the cascode gate's bias share the VDD pin, and
 the stage current enters at DRAIN from its own supply, so drain efficiency and PAE are read
 apart. Every size comes from the sizing record (`wicpa size`, `wicpa/sizing/stage.py`). The
 schematics `xschem/classe_stage.sch` and `xschem/classe_driver.sch` are generated from that
-record (`make schematic`). Everything below is on the schematic: there is no layout and no
-extraction yet.
+record (`make schematic`). The results at the 13 corners are on the schematic. The stage has no
+layout yet; the stack alone has been laid out, extracted and run in the stage (`runs/stack-study`).
 
 ## Load network
 
@@ -45,16 +45,44 @@ Three choices came from the corner runs rather than from the relations:
 
 ## Stack and the shunt capacitance bound
 
-The stack's drain charge uses up most of the 0.894 pF. `runs/drain-charge` ramps DRAIN of the
-bare stack from 0 to 3.6 VDD with the switch off. With the cascode gate above VDD, MID also
-charges, and the charge grows by about a quarter. The sizing takes the worst figure, 0.882 fF
-per um of cascode. At 840 um that is 0.741 pF, which leaves 0.153 pF for the drawn MIM (17 %).
-`wicpa size` refuses, naming both figures, any stack whose charge exceeds the network's shunt C
-(`tests/test_stage_sizing.py`). The widest cascode that fits is 1,010 um, with no MIM left.
+The stack's drain charge uses up most of the 0.894 pF. `runs/pair-charge` ramps DRAIN of the
+extracted pairs from 0 to 3.6 VDD with the switch off and the cascode gate at VDD + 0.55 V, so
+that MID charges too. At ss, 1.35 V, 125 C, the largest corner, the bare devices take 0.885 fF
+per um of cascode and the drawn pair's wiring another 0.233 fF/um. The 840 um cascode of the
+first draft took 0.908 pF as extracted, more than the whole shunt C. `runs/stack-study` sized
+the stack again:
+
+| switch / cascode | stack charge | wiring | drawn MIM | share of 0.894 pF |
+|---|---|---|---|---|
+| 400 / 840 um (first draft, li gate straps) | 0.738 pF | 0.170 pF | 0.153 pF | over by 0.167 pF |
+| 400 / 760 um (drawn) | 0.673 pF | 0.177 pF | 0.221 pF on the schematic | 0.044 pF left in the layout |
+
+`wicpa size` takes both per-um figures and refuses, naming both, a stack whose charge and
+wiring exceed the network's shunt C (`tests/test_stage_sizing.py`, one finger past the limit
+and one inside). It prints the MIM's share. The schematic's MIM is the total less the stack
+(0.221 pF, 25 %), because the schematic has no wiring. In the laid-out stage the wiring takes
+0.177 pF of it, and the MIM drawn there will be the remaining 0.044 pF, or none: that is
+smaller than the pair's own charge moves over the corners (0.813 to 0.850 pF). 760 um rather
+than the 827 um that would just fit leaves that margin for the guard rings and the block's
+wiring.
+
+With the extracted pair in place of the bare devices, the stage loses far more than the
+pair's DC wiring resistance predicts. `runs/stack-study/loss` traced it to the cascode's gate:
+the 0.17 um li strip over each poly strap let the gates far from the rails follow DRAIN. The
+pair now draws metal2 lines over the cascode's gate straps, tied to every gate. Even so, the
+extracted stack misses the power, efficiency and MID rows (table below, row
+wicpa:todo:stack_extracted).
+
+| stack in the stage | Pout ss_lv_hot | DE / PAE ss_lv_hot | Pout ff_lv_hot | MID ff_hv_cold |
+|---|---|---|---|---|
+| bare 400 / 760 um, MIM 0.221 pF | 9.50 dBm | 41.1 / 26.4 % | 9.40 dBm | 1.90 V |
+| extracted cas_400_800, li gate straps, no MIM | 7.74 dBm | 31.4 / 18.7 % | 7.99 dBm | 2.26 V |
+| extracted cas_400_800, gate lines, no MIM | 8.25 dBm | 34.3 / 20.8 % | 8.62 dBm | 1.96 V |
+| extracted cas_400_760, gate lines, no MIM | 8.13 dBm | 33.8 / 20.4 % | 8.61 dBm | 1.96 V |
 
 The shunt capacitor and C0 are each two MIM units in series. A ladder of 1 Mohm res_xhigh_po
 resistors, one across each unit, splits the DC evenly and holds the middle nodes. No unit sees
-more than 3.27 V at any corner (row mim_voltage). The 5 V figure is the review's. It has not
+more than 3.23 V at any corner (row mim_voltage). The 5 V figure is the review's. It has not
 yet been checked against the kit's documents; that comes with MimArray (build order step 4).
 
 A wider stack performs better at the low-supply corners, but it breaks the bound. In
@@ -84,7 +112,7 @@ In the final run (`signoff run signoff/classe_stage.toml`, figure gc_avg_v of `t
 mean is 1.91 to 2.14 V at 1.35 V, where the doubler's strength sets it,
 and 2.55 to 2.76 V at 1.65 V, where the clamp conducts (0.9 to 1.1 V above the supply). The
 VDD-referenced clamp is a compromise. At 1.35 V the stage would like a higher gate, and at
-1.65 V MID comes within 33 mV of its limit (ff_hv_hot, 1.917 V). Two earlier drafts showed
+1.65 V MID comes within 26 mV of its limit (ff_hv_hot, 1.924 V). Two earlier drafts showed
 what goes wrong. With the doubler's output pfets wired as diodes, the cascode gate crept up for
 hundreds of periods at ss, 1.35 V, -40 C. With a decoupling capacitor of 1.5 pF, the gate dipped
 by 0.3 to 0.6 V each time the switch turned on. Both cost 2 to 3 dB at 1.35 V in draft runs that
@@ -117,11 +145,13 @@ over the plan's four. The `tran` bench therefore settles for 125 periods, five o
 it measures 40. That makes at least 16,500 time points, over the plan's budget of 15,000 for
 the extracted block (pending row wicpa:todo:tran_budget).
 
-The driver is expensive. At ss, 1.35 V, 125 C it takes 10.1 mW against the stage's 22.3 mW, 0.45
-of the stage's DC power. The plan's targets allow one sixth (design review C3), and even the
-third first planned is exceeded. The switch's gate alone takes C V^2 f = 0.7 pF x (1.35 V)^2 x
-2.44 GHz = 3.1 mW (hand calculation), and the two self-biased inverters draw 0.74 mA of class-A
-current at rest (bench `rest`, tt). PAE still meets its row.
+The driver is expensive. At ss, 1.35 V, 125 C it takes 10.1 mW against the stage's 21.7 mW,
+0.47 of the stage's DC power. The plan's targets allow one sixth (design review C3), and even
+the third first planned is exceeded. The switch's gate alone takes C V^2 f = 0.7 pF x (1.35 V)^2
+x 2.44 GHz = 3.1 mW (hand calculation), and the two self-biased inverters draw 0.74 mA of
+class-A current at rest (bench `rest`, tt). The taper's four last stages scale with the switch's
+width (`taper` in `wicpa/sizing/stage.py`), so a narrower switch saves driver power, but in
+`runs/stack-study` it lost more output than it saved. PAE still meets its row on the schematic.
 
 ## Results at the 13 corners
 
@@ -132,69 +162,79 @@ only because there is no layout.
 
 | corner | Pout dBm | DE % | PAE % | MID V | DRAIN - MID V | settled dB | MIM V | rest uA | G rest mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.43 | 51.8 | 36.1 | 1.64 | 2.44 | 0.000 | 2.69 | 1.16 | 0.000 |
-| tt_lv_cold | 11.74 | 54.4 | 39.3 | 1.20 | 2.67 | 0.001 | 2.49 | 1.05 | 0.000 |
-| tt_lv_hot | 10.02 | 44.9 | 28.8 | 1.41 | 1.77 | 0.000 | 2.29 | 1.08 | 0.020 |
-| tt_hv_cold | 14.09 | 55.8 | 40.3 | 1.88 | 3.05 | 0.000 | 3.20 | 1.28 | 0.000 |
-| tt_hv_hot | 12.76 | 48.3 | 32.5 | 1.90 | 2.36 | 0.000 | 2.86 | 1.32 | 0.025 |
-| ss_lv_cold | 10.99 | 49.0 | 35.9 | 0.98 | 2.43 | 0.012 | 2.13 | 0.91 | 0.000 |
-| ss_lv_hot | 9.60 | 40.9 | 26.6 | 1.31 | 1.66 | 0.002 | 2.24 | 0.93 | 0.003 |
-| ss_hv_cold | 14.49 | 55.6 | 41.6 | 1.81 | 2.87 | 0.000 | 3.02 | 1.11 | 0.000 |
-| ss_hv_hot | 12.88 | 46.6 | 32.4 | 1.84 | 2.16 | 0.000 | 2.86 | 1.13 | 0.004 |
-| ff_lv_cold | 11.11 | 53.0 | 35.8 | 1.38 | 2.86 | 0.000 | 2.60 | 1.23 | 0.000 |
-| ff_lv_hot | 9.50 | 45.0 | 27.1 | 1.47 | 2.02 | 0.000 | 2.32 | 1.30 | 0.130 |
-| ff_hv_cold | 13.20 | 53.7 | 36.6 | 1.89 | 3.44 | 0.000 | 3.27 | 1.51 | 0.000 |
-| ff_hv_hot | 12.03 | 47.2 | 29.7 | 1.92 | 2.73 | 0.000 | 2.92 | 1.60 | 0.185 |
+| tt | 12.31 | 51.5 | 35.6 | 1.65 | 2.31 | 0.000 | 2.66 | 1.16 | 0.000 |
+| tt_lv_cold | 11.62 | 54.3 | 38.9 | 1.21 | 2.54 | 0.000 | 2.45 | 1.05 | 0.000 |
+| tt_lv_hot | 9.89 | 44.8 | 28.5 | 1.41 | 1.68 | 0.000 | 2.28 | 1.08 | 0.020 |
+| tt_hv_cold | 13.97 | 55.3 | 39.8 | 1.89 | 2.88 | 0.000 | 3.15 | 1.28 | 0.000 |
+| tt_hv_hot | 12.62 | 48.0 | 32.0 | 1.90 | 2.23 | 0.000 | 2.85 | 1.32 | 0.025 |
+| ss_lv_cold | 10.94 | 49.5 | 36.0 | 0.98 | 2.29 | 0.011 | 2.10 | 0.91 | 0.000 |
+| ss_lv_hot | 9.50 | 41.1 | 26.4 | 1.31 | 1.57 | 0.000 | 2.23 | 0.93 | 0.003 |
+| ss_hv_cold | 14.36 | 55.4 | 41.2 | 1.82 | 2.69 | 0.000 | 2.98 | 1.11 | 0.000 |
+| ss_hv_hot | 12.73 | 46.4 | 32.0 | 1.84 | 2.02 | 0.000 | 2.85 | 1.13 | 0.004 |
+| ff_lv_cold | 11.01 | 52.9 | 35.6 | 1.39 | 2.74 | 0.000 | 2.57 | 1.23 | 0.000 |
+| ff_lv_hot | 9.40 | 45.2 | 26.9 | 1.47 | 1.93 | 0.000 | 2.31 | 1.30 | 0.130 |
+| ff_hv_cold | 13.10 | 53.6 | 36.2 | 1.90 | 3.27 | 0.000 | 3.22 | 1.51 | 0.000 |
+| ff_hv_hot | 11.92 | 47.2 | 29.4 | 1.92 | 2.60 | 0.000 | 2.88 | 1.60 | 0.185 |
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| pout | at least 9 dBm | 9.50 dBm | ff_lv_hot | 0.50 dB |
-| drain_eff | at least 30 % | 40.9 % | ss_lv_hot | 10.9 points |
-| pae | at least 25 % | 26.6 % | ss_lv_hot | 1.6 points |
-| vds_switch | at most 1.95 V | 1.917 V | ff_hv_hot | 33 mV |
-| vds_cascode | at most 5.0 V | 3.44 V | ff_hv_cold | 1.56 V |
-| settled | at most 0.05 dB | 0.012 dB | ss_lv_cold | 0.038 dB |
-| mim_voltage | at most 5.0 V | 3.27 V | ff_hv_cold | 1.73 V |
+| pout | at least 9 dBm | 9.40 dBm | ff_lv_hot | 0.40 dB |
+| drain_eff | at least 30 % | 41.1 % | ss_lv_hot | 11.1 points |
+| pae | at least 25 % | 26.4 % | ss_lv_hot | 1.4 points |
+| vds_switch | at most 1.95 V | 1.924 V | ff_hv_hot | 26 mV |
+| vds_cascode | at most 5.0 V | 3.27 V | ff_hv_cold | 1.73 V |
+| settled | at most 0.05 dB | 0.011 dB | ss_lv_cold | 0.039 dB |
+| mim_voltage | at most 5.0 V | 3.23 V | ff_hv_cold | 1.77 V |
 | rest_current | at most 10 uA | 1.60 uA | ff_hv_hot | 8.4 uA |
 | rest_gate | at most 50 mV | 0.19 mV | ff_hv_hot | 49.8 mV |
-| pout_mc, 20 samples at tt | at least 9 dBm | 12.40 dBm | sample 11 | 3.4 dB |
-| pae_mc | at least 25 % | 36.0 % | sample 11 | 11.0 points |
+| pout_mc, 20 samples at tt | at least 9 dBm | 12.28 dBm | sample 11 | 3.3 dB |
+| pae_mc | at least 25 % | 35.6 % | sample 11 | 10.6 points |
 | rest_current_mc | at most 10 uA | 1.17 uA | sample 11 | 8.8 uA |
 | rest_gate_mc | at most 50 mV | 0.0001 mV | sample 13 | 50 mV |
 
-The margins of vds_switch, pae and pout are thin. The mismatch samples are run at tt only, as
-the specification asks, and they move Pout by 0.06 dB. The G-rests-low margin is set by XROFF's
-offset of about 13 mV against the trip-point mismatch of the first two inverters. It held in all
-20 samples, but the margin was not measured as a number of sigma.
+The margins of vds_switch, pae and pout are thin, and the extracted stack takes them away (the
+stack section above). The mismatch samples are run at tt only, as the specification asks, and
+they move Pout by 0.06 dB. The G-rests-low margin is set by XROFF's offset of about 13 mV
+against the trip-point mismatch of the first two inverters. It held in all 20 samples, but the
+margin was not measured as a number of sigma.
+
+At ss, 1.35 V, 125 C the driver takes 10.1 mW against the stage's 21.7 mW, a share of 0.47. The
+measured efficiencies allow at most DE / PAE - 1 = 41.1 / 26.4 - 1 = 0.56, and the plan's
+targets (DE 35 %, PAE 30 %) one sixth.
 
 ## Targets of the plan
 
 At ss, 1.35 V, 125 C the plan's pre-layout targets are Pout 10 dBm, drain efficiency 35 % and
-PAE 30 %. Only the drain efficiency is met: Pout is 9.60 dBm, drain efficiency 40.9 % and PAE
-26.6 %. At 1.65 V, -40 C the plan asks MID to stay at or under 1.8 V. It reaches 1.89 V at ff
-and 1.81 V at ss. DRAIN - MID stays under 4.7 V (3.44 and 2.87 V). These misses stand as
-pending row wicpa:todo:design_targets. They leave little room for what extraction will add.
+PAE 30 %. On the schematic only the drain efficiency is met: Pout is 9.50 dBm, drain efficiency
+41.1 % and PAE 26.4 %. At 1.65 V, -40 C the plan asks MID to stay at or under 1.8 V. It reaches
+1.90 V at ff and 1.82 V at ss. DRAIN - MID stays under 4.7 V (3.27 and 2.69 V). These misses
+stand as pending row wicpa:todo:design_targets. With the extracted stack the rows themselves are
+missed (the stack section above).
 
 ## Planted faults on the schematic
 
 `runs/design-study/variants.sh` rebuilds the schematic twice in a scratch copy and runs `tran`
 at every corner. The results are in `runs/design-study/variants.txt`.
 
-- **Shunt MIM opened.** Its top plate is lifted off DRAIN. The cascode then peaks at 4.44 V at
-  ff, 1.65 V, -40 C, still under the 5.0 V of vds_cascode. So on the schematic the fault
-  open_shunt_cap would not fail the row that the plan fixes for it. It does fail pout at ss,
-  1.35 V, 125 C (8.84 dBm), pae there and at ff, 1.35 V, 125 C, and settled at ss, 1.35 V,
-  -40 C (0.067 dB). The 0.153 pF MIM is too small a share of the shunt C for the cascode row
-  to see, which is what design review C1 warned of. It stays open as pending rows
-  wicpa:todo:shunt_c_bound and wicpa:todo:fault_open_shunt_cap.
-- **Stack halved.** The thin switch goes to 200 um and the cascode to 420 um, and the sizing
-  redraws the MIM. Pout falls to 7.0 to 7.6 dBm at the three 1.35 V, 125 C corners, and to
-  8.99 dBm at ss, 1.35 V, -40 C. So halved_switch_width would fail pout, as the plan requires.
+- **Shunt MIM opened.** The schematic's 0.221 pF MIM is lifted off DRAIN. The cascode then
+  peaks at 4.70 V at ff, 1.65 V, -40 C, still under the 5.0 V of vds_cascode, so the fault
+  open_shunt_cap would not fail the row that the plan fixes for it. It does fail pout at ss and
+  ff, 1.35 V, 125 C (8.45 and 8.72 dBm), pae there, and settled at ss, 1.35 V, -40 C
+  (0.065 dB). In the laid-out stage the wiring takes most of that MIM's share, so the MIM there
+  is at most 0.044 pF. `runs/stack-study` found no MIM that both leaves the power rows in reach
+  and makes the opened MIM fail vds_cascode; the design is not made weaker to catch the fault,
+  which stays listed (row wicpa:todo:fault_open_shunt_cap).
+- **Stack halved.** The switch goes to 200 um and the cascode to 380 um, and the sizing
+  redraws the MIM. Pout falls to 6.5 to 7.3 dBm at the three 1.35 V, 125 C corners, and to
+  -0.4 dBm at ss, 1.35 V, -40 C, where the halved stage does not settle (0.24 dB). So
+  halved_switch_width would fail pout, as the plan requires.
 
 ## Not run
 
-No layout, extraction, DRC or LVS; the layout rows stay pending. The benches band and off
-(stretch rows flatness and leakage) are not written. The thin-only halving case and the
-driver's configuration with its own rows are not built. The MIM's 5 V rating was not checked
-against the kit's documents. The tuning runs that chose the feed, x0 and the driver's taper
-were run in scratch copies and are not committed; only the chosen point's runs are.
+No layout of the stage, so no DRC, LVS or extraction of it; the layout rows stay pending. The
+stack alone was extracted and run in the stage at three corners (`runs/stack-study`); the
+extracted stage at every corner takes about 25 minutes a batch of three and is not part of CI.
+The benches band and off (stretch rows flatness and leakage) are not written. The thin-only
+halving case and the driver's configuration with its own rows are not built. The MIM's 5 V
+rating was not checked against the kit's documents. The tuning runs that chose the feed, x0 and
+the first draft's driver taper were run in scratch copies and are not committed.

@@ -44,7 +44,12 @@ The class E switch: `subarrays` columns, each a thin nfet_01v8 array under a thi
 nfet_g5v0d10v5 array. The switch's drain comb and the cascode's source comb are one metal1
 region, MID, bridged across the columns. The source comb (S), MID and the drain comb (D) are
 PowerStraps sized from the pair's peak current. A metal2 bus across the middle of each row joins
-the gate rails through via1: G for the switches, GC for the cascodes. The switch's body strip
+the gate rails through via1: G for the switches, GC for the cascodes. The cascode's gates also
+get a metal2 line over each of their two poly straps, tied to the strap's li at every gate by an
+mcon, a metal1 pad and a via1 between the metal1 fingers (`gate_lines`). Without them the li
+strip, 0.17 um wide and about 30 um long in a stage-size sub-array, let the far gates follow
+DRAIN, which cost the stage close to 1.2 dB (`runs/stack-study/loss`). The switch's finger pitch
+(0.43 um) leaves no room for the pads; its gate path is mostly the poly finger itself. The switch's body strip
 lies below S and the cascode's above D; a metal1 bar on the left joins them (B). The
 thick-oxide marker is written by Magic around the thick devices; the switch's and the
 cascode's diffusions are kept 360 nm apart at least (diff/tap.22 + diff/tap.23), which the
@@ -74,11 +79,14 @@ extracted cell's on-resistance over that of the same bare devices, less one.
 | sw_thin_nf40_m3 | as sw_thin_nf40, combs strapped to metal3 for 40 mA | 180.6 | 6.85 / 9.80 / 5.06 | 43.6 / 27.1 / 69.7 |
 | sw_thick_nf4 | nfet_g5v0d10v5 4 x 5 um | 39.8 | 296 / 505 / 190 | 8.8 / 5.1 / 14.2 |
 | sw_thick_nf48 | nfet_g5v0d10v5 48 x 5 um | 341.6 | 24.9 / 42.3 / 16.1 | 9.8 / 5.6 / 15.8 |
-| cas_40_80 | 8 x 5 um under 16 x 5 um, 2 columns, straps to metal2 for 10 mA | 245.4 | 109.1 / 176.4 / 73.5 | 19.4 / 11.4 / 31.1 |
-| cas_400_840 | 80 x 5 um under 168 x 5 um, 4 columns, straps to metal3 for 110 mA | 3688.7 | 10.89 / 17.35 / 7.46 | 23.5 / 13.7 / 37.9 |
+| cas_40_80 | 8 x 5 um under 16 x 5 um, 2 columns, straps to metal2 for 10 mA, cascode gate lines | 245.9 | 109.1 / 176.4 / 73.5 | 19.4 / 11.4 / 31.1 |
+| cas_400_760 | 80 x 5 um under 152 x 5 um, 4 columns, straps to metal3 for 110 mA, cascode gate lines | 3355.7 | 11.55 / 18.54 / 7.86 | 21.6 / 12.6 / 34.9 |
 
-The stage-size pair takes the sizing record's widths (400 um switch, 840 um cascode, 5 um
-fingers). Its straps are 4.2 um wide, with 15,418 via1 and 9,490 via2 cuts.
+The stage-size pair takes the sizing record's widths (400 um switch, 760 um cascode, 5 um
+fingers; `runs/stack-study` chose them). Its straps are 4.2 um wide. Its drain charge over 0 to
+3.6 VDD, switch off and cascode gate at VDD + 0.55 V, is 0.825 / 0.850 / 0.813 pF at tt /
+ss_lv_hot / ff_hv_cold (bench pair_charge, `runs/pair-charge`), under the class E network's
+0.894 pF (row charge_cas_400_760).
 
 Strapping the combs of the 40-finger switch to metal3 changes its on-resistance by 0.3 %, so
 the comb is not where the wiring sits. The wiring of a thin switch is in its fingers: one

@@ -10,7 +10,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 |---|---|---|
 | R1 | Sokal's infinite choke at 50 ohm cannot reach 9 dBm at ss, 1.35 V, 125 C; finite DC feed chosen | held: the finite feed is the design's network (`wicpa/sizing/finite_feed.py`, `benches/tran.sp`); Sokal's relations stay as the tested reference (`tests/test_sizing.py`). On the schematic the power rows are met at every corner, with 0.5 dB to spare at ff, 1.35 V, 125 C (`docs/design.md`) |
 | R2 | Sokal's shunt C is below the stack's own drain capacitance; refusal must name both numbers | held: `wicpa.sizing.stage.size` refuses, naming both numbers, a stack whose charge exceeds the finite feed's 0.894 pF (`tests/test_stage_sizing.py`, one finger past the limit and one inside) |
-| R3 | Magic's extraction holds no junction capacitance; device drain C from an ngspice run of the extracted CascodePair | open: step 4 |
+| R3 | Magic's extraction holds no junction capacitance; device drain C from an ngspice run of the extracted CascodePair | held: bench pair_charge runs the extracted pairs with the kit's models at the three primitive corners, and row charge_cas_400_760 holds the stage's pair to the network's 0.894 pF (`signoff run signoff/primitives.toml`, `runs/pair-charge`); `wicpa size` takes its per-um figures |
 | R4 | open_shunt_cap fails spec:vds_cascode, not spec:vds_switch | open: step 7 (fault entry); the row is fixed in `signoff/pending` as wicpa:todo:fault_open_shunt_cap |
 | R5 | halved_switch_width halves the whole stack | open: the fault lands in step 7 (row wicpa:todo:fault_halved_switch_width); the schematic study of a halved stack is in `docs/design.md` |
 | R6 | the feed's series resistance sits in the DC path; its drop under 3 % of VDD | held at the design current: the 3.45 nH feed's 1.76 ohm x 22.5 mA = 39.7 mV, 2.6 % of 1.5 V (`tests/test_stage_sizing.py`); at the lossless network's current it is 3.33 %, kept as a listed miss in `tests/test_sizing.py` |
@@ -54,9 +54,9 @@ commands and every figure are in `runs/review2/README.md`.
 
 | id | finding, in short | held by |
 |---|---|---|
-| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | partly held: the sizing takes the stack's charge from `runs/drain-charge` and refuses a stack over the 0.894 pF; the chosen stack leaves a 0.153 pF MIM (17 %); opened on the schematic, it lets the cascode reach only 4.44 V, so open_shunt_cap would not fail vds_cascode (`runs/design-study/variants.txt`, row wicpa:todo:shunt_c_bound). The wiring part is measured: the extracted stage-size pair cas_400_840 adds 13.7 to 37.9 % over its bare devices with G and GC at vdd (bench stack_ron, `signoff run signoff/primitives.toml`; `docs/primitives.md`, hand calculation in `runs/stack-wiring`); the stretch row's 25 % is missed (row wicpa:todo:pair_wiring). The drain charge of the extracted pair and the resized stack are step 3's study |
+| C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | held as far as it can be: the extracted pair's charge and wiring are measured (`runs/pair-charge`), the sizing subtracts both and refuses a stack over the shunt C, and the stack was resized to 400 / 760 um (`runs/stack-study`). No MIM large enough for open_shunt_cap to fail vds_cascode leaves the power rows in reach (bare devices: about 40 % of the shunt C; with the wiring none of the sizes run), so the layout's MIM is at most the 0.044 pF left, and the fault stays listed (row wicpa:todo:fault_open_shunt_cap). The wiring's cost: with the extracted pair the stage misses pout and pae (row wicpa:todo:stack_extracted) |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss and budgets | held on the schematic: 1 Mohm res_xhigh_po ladders across each unit (`xschem/classe_stage.sch`); the long run of the middle nodes waits for the stage's layout |
-| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured on the schematic, not met: the driver takes 0.45 of the stage's DC power at ss, 1.35 V, 125 C (`docs/design.md`, row wicpa:todo:design_targets); not yet a row of its own (the driver's configuration, step 5) |
+| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: the driver takes 0.47 of the stage's DC power at ss, 1.35 V, 125 C on the schematic (`docs/design.md`, `signoff run signoff/classe_stage.toml`), and the taper now scales with the switch; row wicpa:todo:design_targets; the driver's own configuration is step 5 |
 | C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.27 V at every corner (`signoff run signoff/classe_stage.toml`) |
 | C5 | a 0.5 mA rest limit could not show that G rests low | held on the schematic: locked rows rest_current (10 uA) and rest_gate (50 mV) over 13 corners and 20 samples, bench `rest` |
 

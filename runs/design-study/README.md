@@ -10,8 +10,10 @@ and C0 at Q 2.5, and 50 ohm, all from before the final choices. It sweeps the ca
 VDD + 1.05 V). The thin switch is 400 um. It shows the gain from a cascode gate above VDD, and
 what a stack outside the shunt-C bound would give.
 
-`variants.txt` was written by `runs/design-study/variants.sh`, with no arguments. It copies the
+`variants.txt` was written by `runs/design-study/variants.sh`, with no arguments, on the drawn
+design (400 um switch, 760 um cascode, 0.221 pF shunt MIM on the schematic). It copies the
 project into a scratch folder twice: once with the shunt MIM's top plate lifted off DRAIN in the
-netlist, and once with the stack halved in the sizing record (thin 200 um, cascode 420 um, MIM
+netlist, and once with the stack halved in the sizing record (200 um switch, 380 um cascode, MIM
 redrawn by the sizing). It then runs the `tran` bench on each schematic at every corner with
-`signoff sim`, and prints every figure that signoff reports.
+`signoff sim`, and prints every figure that signoff reports. Where the design draws no shunt MIM
+it says so and runs only the halved stack.
