@@ -32,9 +32,15 @@ netlist: size
 test: setup
 	$(PYTHON) -m pytest -q
 
+# Counts the guard rings around every switch array of the ringed cells (KLayout, in the venv).
+.PHONY: check-rings
+check-rings: RINGED ?= build/gds/cas_40_80_ring.gds build/gds/cas_400_760_ring.gds
+check-rings: setup
+	$(PYTHON) -m wicpa.checks.rings $(RINGED)
+
 # The sign-off: only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means what failed is
 # on signoff/pending.
-signoff: all
+signoff: all check-rings
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 
 clean:

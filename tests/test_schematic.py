@@ -26,7 +26,8 @@ def test_unknown_device_fails(tmp_path):
 def test_pair_netlist_sizes_equal_parameters(name, tmp_path):
     kind, p = PRIMITIVE_CELLS[name]
     text = schematic.write(name, kind, p, tmp_path).read_text()
-    assert re.search(rf"^\.subckt {name} D G GC S B$", text, re.M)
+    ports = "D G GC S B NW" if p.get("rings") else "D G GC S B"
+    assert re.search(rf"^\.subckt {name} {ports}$", text, re.M)
     devices = re.findall(r"^X\S+ (\S+ \S+ \S+) B (\S+) w=(\S+) l=(\S+) m=(\d+)$", text, re.M)
     finger = f"{p['finger_um']:g}"
     assert devices == [("MID G S", "sky130_fd_pr__nfet_01v8", finger, "0.15", str(round(p["thin_um"] / p["finger_um"]))),

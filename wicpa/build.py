@@ -5,9 +5,10 @@ from pathlib import Path
 
 from wicpa import magic, schematic
 from wicpa.cells import PRIMITIVE_CELLS
-from wicpa.primitives import CascodePair, PowerStrap, SwitchArray
+from wicpa.primitives import CascodePair, MimArray, PowerStrap, SwitchArray
 
-PRIMITIVES = {"SwitchArray": SwitchArray, "PowerStrap": PowerStrap, "CascodePair": CascodePair}
+PRIMITIVES = {"SwitchArray": SwitchArray, "PowerStrap": PowerStrap, "CascodePair": CascodePair,
+              "MimArray": MimArray}
 
 
 def layout(name: str, build: Path) -> Path:

@@ -14,4 +14,11 @@ PRIMITIVE_CELLS = {
                                   "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"]}),
     "cas_400_760": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,
                                     "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"]}),
+    "cas_40_80_ring": ("CascodePair", {"thin_um": 40.0, "thick_um": 80.0, "subarrays": 2, "finger_um": 5.0,
+                                       "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"], "rings": True}),
+    "cas_400_760_ring": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,
+                                         "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"],
+                                         "rings": True}),
+    "mim_2x2_7p35": ("MimArray", {"unit_w_um": 7.35, "unit_h_um": 7.35, "rows": 2, "cols": 2}),
+    "mim_s2_21p435": ("MimArray", {"unit_w_um": 21.435, "unit_h_um": 21.435, "rows": 1, "cols": 1, "series": 2}),
 }

@@ -14,6 +14,7 @@ class Cell:
         self.name = name
         self.lines: list[str] = [f"load {name} -silent", "select top cell"]
         self.ports: list[str] = []
+        self.boxes: list[tuple[str, tuple[int, int, int, int]]] = []
 
     def box(self, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -23,7 +24,15 @@ class Cell:
     def paint(self, layer: str, *rect):
         if rect:
             self.box(*rect)
+            self.boxes.append((layer, tuple(rect)))
         self.lines.append(f"paint {layer}")
+
+    def bbox(self) -> tuple[int, int, int, int]:
+        """Outline of everything painted with a box, in nm."""
+        if not self.boxes:
+            raise ValueError(f"nothing painted in {self.name}")
+        rects = [r for _, r in self.boxes]
+        return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
     def erase(self, layer: str, *rect):
         if rect:

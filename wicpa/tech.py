@@ -88,6 +88,16 @@ M5_W = 1600             # m5.1
 M5_SP = 1600            # m5.2
 M5_ENC_VIA4 = 310       # m5.3
 
+# ---- wells: the deep n-well ring and the p-tap ring inside it
+DNW_W = 3000            # dnwell.2     deep n-well width
+NW_W = 840              # nwell.1      n-well width
+NW_DNW_OUT = 400        # nwell.5a     n-well overlap of the deep n-well's edge, outside
+NW_DNW_IN = 1030        # nwell.7      n-well overlap of the deep n-well's edge, inside
+NW_ENC_NTAP = 180       # diff/tap.10  n-well enclosure of n-tap
+PTAP_NW_SP = 130        # diff/tap.11  p-tap to n-well spacing
+MVDIFF_LVNW_SP = 825    # hvi.5 + nsd/psd.5  MV diffusion to LV n-well spacing
+DIFF_TAP_RING_SP = 500  # a stack's outermost shapes to its p-tap ring: over diff/tap.3 and m1.3b
+
 # ---- thin and thick oxide devices side by side
 LV_MV_DIFF_SP = 360     # diff/tap.22 + diff/tap.23  LV diffusion to MV diffusion
 
@@ -103,6 +113,30 @@ MIM_DW_UM = 0.15
 
 # ---- res_xhigh_po ladder across each series MIM unit: 0.35 um wide, 2 kohm/sq, about 1 Mohm
 LADDER_L_UM = 175
+
+# ---- MIM arrays: cap_mim_m3_1 drawn as Magic types, and their res_xhigh_po ladders
+# The rating is the range over which the kit's SPICE model is valid, |Vc0 - Vc1| = 0 to 5.0 V,
+# from the SkyWater SKY130 PDK documentation, Device Details, "MiM capacitors", section "Spice
+# Model Information" (docs/rules/device-details/cap_mim).  The documents give no other figure.
+MIM_RATING_V = 5.0
+CAPM_W = 1000           # capm.1       min width of capm
+CAPM_SP = 840           # capm.2a      capm spacing
+CAPM_BOT_SP = 1200      # capm.2b      bottom plate to bottom plate
+M3_ENC_CAPM = 140       # capm.3       metal3 enclosure of capm
+CAPM_ENC_VIA3 = 140     # capm.4       capm enclosure of via3
+CAPM_VIA3_SP = 140      # capm.5       capm spacing to via3
+CAPM_VIA2_SP = 140      # capm.8       capm spacing to via2
+CAPM_M3_SP = 1340       # capm.11      capm to unrelated metal3 (the kit's Magic deck)
+M4_ENC_MIMCC = 5        # m4.3 - via3.4  metal4 past the mimcc area
+# The kit's model card (r+c corners, tt): camimc 2.00 fF/um2, cpmimc 0.19 fF/um on the drawn
+# sides shrunk by m3_dw = -0.025 um
+MIM_CA_F_UM2 = 2.00e-15
+MIM_CP_F_UM = 0.19e-15
+MIM_DW_MODEL_UM = -0.025
+XPO_W = 350             # p+ poly.1a   res_xhigh_po width, the 0p35 size
+XPC_L = 2160            # licon.1c + li.5  poly resistor contact past the body
+XPO_SP = 480            # poly.9       resistor to resistor and to diffusion, as the kit's PCell
+XPO_RSH = 2000          # ohm/sq, res_xhigh_po body
 
 # ---- devices: model name, Magic types, rules that differ between them
 DEVICES = {
@@ -172,6 +206,12 @@ MCON_T = "mcon"
 M1 = "metal1"
 M2 = "metal2"
 VIA1_T = "via1"
+PTAP = "psubdiff"
+PTAPC = "psc"
+NTAP = "nsubdiff"
+NTAPC = "nsc"
+NWELL = "nwell"
+DNWELL = "dnwell"
 
 
 def snap(nm: float) -> int:

@@ -2,5 +2,6 @@
 from wicpa.primitives.switch import SizeError, SwitchArray
 from wicpa.primitives.strap import PowerStrap
 from wicpa.primitives.cascode import CascodePair
+from wicpa.primitives.mim import MimArray
 
-__all__ = ["CascodePair", "PowerStrap", "SizeError", "SwitchArray"]
+__all__ = ["CascodePair", "MimArray", "PowerStrap", "SizeError", "SwitchArray"]

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from wicpa import tech
+from wicpa.primitives.rings import DnwRing, PtapRing
 from wicpa.primitives.strap import PowerStrap
 from wicpa.primitives.switch import SizeError, SwitchArray
 from wicpa.tcl import Cell
@@ -34,6 +35,7 @@ class CascodePair:
     peak_ma: float = 10.0               # peak drain current, for the straps
     strap_layers: tuple[str, ...] = ("metal1", "metal2")
     gate_lines: bool = True             # metal2 along the cascode's gate straps (GC)
+    rings: bool = False                 # a p-tap ring around the stack, in a deep n-well ring
     thin_l_um: float = 0.15
     thick_l_um: float = 0.5
     thin_device: str = THIN
@@ -177,6 +179,17 @@ class CascodePair:
             x0, y0, x1, y1 = placed[side]
             c.paint(tech.M1, bar[0], y0, x0, y1)
 
+        # guard rings: the p-tap ring joins the body bar, the n-well ring is NW
+        if self.rings:
+            x0, y0, x1, y1 = c.bbox()
+            sp = tech.DIFF_TAP_RING_SP
+            ptap = PtapRing((x0 - sp, y0 - sp, x1 + sp, y1 + sp))
+            ring_m1 = ptap.draw(c)
+            inner_edge = ring_m1[0] + tech.MCON + 2 * tech.M1_ENC_MCON
+            c.paint(tech.M1, ring_m1[0], bar[1], max(bar[0], inner_edge), bar[3])
+            ntap_m1 = DnwRing(ptap.outer).draw(c)
+            nw_port = (ntap_m1[0], ntap_m1[1], ntap_m1[0] + tech.MCON + 2 * tech.M1_ENC_MCON, ntap_m1[3])
+
         # ports on the straps' top layer and the buses; MID labelled
         top = self.strap_layers[-1]
         c.port("D", top, *placed["D"])
@@ -184,6 +197,8 @@ class CascodePair:
         c.port("GC", tech.M2, *buses["GC"])
         c.port("S", top, *placed["S"])
         c.port("B", tech.M1, *bar)
+        if self.rings:
+            c.port("NW", tech.M1, *nw_port)
         c.label("MID", top, *placed["MID"])
         return c
 

@@ -10,10 +10,13 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 
 ## What is built today
 
-- The primitives `SwitchArray`, `PowerStrap` and `CascodePair` (`wicpa/primitives/`) in seven
-  signed-off cells: four switch arrays, one with its combs strapped to metal3, and two cascode
-  pairs, 40 um / 80 um and the stage's 400 um / 760 um (`docs/primitives.md`). The pairs' drain
-  charge is measured on their extraction and held to the class E network's shunt capacitance.
+- The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing` and
+  `MimArray` (`wicpa/primitives/`) in eleven signed-off cells: four switch arrays (one with its
+  combs strapped to metal3), two cascode pairs, 40 um / 80 um and the stage's 400 um / 760 um,
+  the same two pairs in a p-tap ring and a deep n-well ring, and two MIM cells, an array and a
+  two-unit series stack with its resistor ladder (`docs/primitives.md`). The pairs' drain charge
+  is measured on their extraction and held to the class E network's shunt capacitance, and
+  `make check-rings` counts the rings around every switch array of the ringed cells.
 - The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
   the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
 - The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
@@ -23,7 +26,7 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   `docs/design.md`; the stack's sizing against its extracted charge and wiring is in
   `runs/stack-study`.
 
-Everything else of the specification (the guard rings and MIM arrays, the layouts of the stage
+Everything else of the specification (the layouts of the stage
 and the driver, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
 schematic at the 13 corners and in the 20 mismatch samples (`docs/design.md`); the rows stay
@@ -45,24 +48,26 @@ failed is on the pending list, and is not signed off.
     make signoff     # the main job: install, build every layout and netlist, sign them off
     make test        # install, then the tests (pytest)
 
-Each installs the package and pytest on first use, in a virtual environment under
-`build/venv`. `make signoff` signs off the primitives (SIGNOFF PASS) and the stage, whose run
-ends SIGNOFF OPEN while its layout is missing; only SIGNOFF PASS is signed off. `.ci/run` runs the tests,
-builds every layout and netlist, runs `signoff run` on each configuration (from a clean clone,
-with an empty HOME) and prints `signoff/pending`.
+Each installs the package, KLayout's Python module and pytest on first use, in a virtual
+environment under `build/venv`. `make signoff` counts the guard rings (`make check-rings`),
+signs off the primitives (SIGNOFF PASS) and the stage, whose run ends SIGNOFF OPEN while its
+layout is missing; only SIGNOFF PASS is signed off. `.ci/run` runs the tests, builds every
+layout and netlist, counts the rings, runs `signoff run` on each configuration (from a clean
+clone, with an empty HOME) and prints `signoff/pending`.
 
 ## Layout of the repository
 
     wicpa/tech.py         rule values (nm, each with the kit's rule name) and Magic type names
     wicpa/tcl.py          Magic Tcl writer;  wicpa/magic.py  runs Magic in a run folder
-    wicpa/primitives/     SwitchArray, PowerStrap, CascodePair
+    wicpa/primitives/     SwitchArray, PowerStrap, CascodePair, PtapRing, DnwRing, MimArray
+    wicpa/checks/         rings.py: the ring count (`make check-rings`)
     wicpa/cells.py        the primitive cells' parameters
     wicpa/schematic.py    their SPICE schematics, written apart from the layout path
     wicpa/sizing/         Sokal, finite feed, the stage's sizing record
     wicpa/blocks/         classe_stage: the stage and driver schematics from the record
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), mim_cap, tran, rest
     signoff/              signoff configurations, the locked limits, pending
     docs/design.md        the design study;  docs/primitives.md  the primitive cells
     docs/review.md        the review table

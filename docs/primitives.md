@@ -64,9 +64,44 @@ layout meets with several um to spare.
 | B | metal1 | body (p-substrate taps) |
 | MID (label) | top strap layer | switch drain and cascode source |
 
+## PtapRing and DnwRing
+
+A switch array's body is a p-well isolated by deep n-well, so that the stage's substrate noise
+and the switch's current stay apart. PtapRing draws a closed p+ tap ring (tap 0.41 um wide: a
+licon and its 0.12 um tap enclosure either side) with li, licons, mcons and a closed metal1
+frame. DnwRing draws the deep n-well under the region it is given, an n-well frame on the deep
+n-well's edge (0.4 um outside, 1.03 um inside, nwell.5a and nwell.7) and an n-tap ring in that
+frame with its own li, contacts and metal1. The p-tap ring sits 0.13 um inside the n-well frame
+(diff/tap.11), which is the spacing that the planted fault cut_well_spacing cuts.
+
+`CascodePair(rings=True)` draws one p-tap ring around the whole stack, 0.5 um outside its
+outermost shapes and joined to its body bar, and the deep n-well ring around that, so that every
+switch array is inside both (architecture section 3). The n-tap ring is a port of its own, NW.
+
+`make check-rings` (`wicpa/checks/rings.py`, KLayout Python) reads a built GDS, finds every
+switch array by its diffusion under poly, and counts the closed p-tap rings and the closed deep
+n-well rings around each. A ring counts as closed only if one connected shape at least the
+layer's minimum width runs all the way round. It prints a line per array and fails, naming the
+array and its location, where a ring is missing or open; a missing or unreadable file or a file
+with no switch array fails too. CI runs it on cas_40_80_ring and cas_400_760_ring.
+
+## MimArray
+
+cap_mim_m3_1 units drawn from the kit's Magic types: a section is a grid of units on one metal3
+bottom plate with one metal4 plate strapping their tops; with `series` above 1, sections stand
+side by side and each section's top lands on the next one's bottom, and a ladder of
+res_xhigh_po resistors (0.35 by 175 um, about 1.3 Mohm) across each section sets the middle
+nodes' DC. Ports TOP (metal4), BOT (metal3), labels M1, M2, ... on the middle nodes, and B for
+the ladder's substrate. A unit is rated 0 to 5.0 V across its plates (SkyWater SKY130 PDK
+documentation, Device Details, MiM capacitors, section Spice Model Information). The bench
+mim_cap measures each cell's capacitance and Q at 2.44 GHz and the stack's middle node
+(`runs/mim-cap`, with a hand calculation of one point). The series stack's Q is low, 259 at
+ff_hv_cold, mostly from the ladder with its li taps; for C0 that is about 0.5 ohm in series, 1 %
+of the output.
+
 ## Signed-off cells
 
-All seven cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and are
+All eleven cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and are
 characterised on Magic's RC extraction at the three primitive corners (`signoff run
 signoff/primitives.toml`, SIGNOFF PASS). On-resistance is measured with the gates at vdd and
 50 mV across (`benches/switch_ron.sp`, `benches/stack_ron.sp`); the wiring share is the
@@ -81,6 +116,13 @@ extracted cell's on-resistance over that of the same bare devices, less one.
 | sw_thick_nf48 | nfet_g5v0d10v5 48 x 5 um | 341.6 | 24.9 / 42.3 / 16.1 | 9.8 / 5.6 / 15.8 |
 | cas_40_80 | 8 x 5 um under 16 x 5 um, 2 columns, straps to metal2 for 10 mA, cascode gate lines | 245.9 | 109.1 / 176.4 / 73.5 | 19.4 / 11.4 / 31.1 |
 | cas_400_760 | 80 x 5 um under 152 x 5 um, 4 columns, straps to metal3 for 110 mA, cascode gate lines | 3355.7 | 11.55 / 18.54 / 7.86 | 21.6 / 12.6 / 34.9 |
+| cas_40_80_ring | cas_40_80 in a p-tap ring and a deep n-well ring | 416.2 | not run | not run |
+| cas_400_760_ring | cas_400_760 in a p-tap ring and a deep n-well ring | 4080.1 | not run | not run |
+
+| cell | units | area (um2) | C tt / ss_lv_hot / ff_hv_cold (pF) | Q, same corners |
+|---|---|---|---|---|
+| mim_2x2_7p35 | 2 x 2 units of 7.35 um | 250.3 | 0.473 / 0.538 / 0.414 | 8508 / 7474 / 9752 |
+| mim_s2_21p435 | two 21.435 um units in series, with the ladder | 1959.6 | 0.494 / 0.552 / 0.439 | 284 / 306 / 259 |
 
 The stage-size pair takes the sizing record's widths (400 um switch, 760 um cascode, 5 um
 fingers; `runs/stack-study` chose them). Its straps are 4.2 um wide. Its drain charge over 0 to
@@ -103,4 +145,4 @@ wiring share is therefore somewhat pessimistic for cells with few fingers a sub-
 
 ## Not built yet
 
-PtapRing, DnwRing and MimArray, and the ring count check (`signoff/pending`).
+The stage's own MIM arrays and rings come with its layout (`signoff/pending`).

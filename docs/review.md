@@ -21,7 +21,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R11 | build steps were several times three hours | held: the plan's eleven steps; this change is step 2 |
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | partly held: the schematic gates the driver's supply with the header XH (`xschem/classe_driver.sch`); the bench off is step 8 |
 | S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the schematic: bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples (`signoff run signoff/classe_stage.toml`); the driver's layout is step 5 |
-| S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage; the 5 V figure is not yet checked against the kit's documents (step 4, MimArray) |
+| S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage (worst 3.23 V, `signoff run signoff/classe_stage.toml`). The 5 V figure is the kit's: the SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model Information, gives 0 to 5.0 V across the capacitor (`runs/mim-cap`). The drawn series stack is the cell mim_s2_21p435 (bench mim_cap); the stage's layout is step 6 |
 | S3 | settle_db passes while the driver's self-bias still drifts | held on the schematic: the first stage's self-bias settles in about 2 carrier periods (hand calculation, `docs/design.md`); the cascode gate's doubler is slower, 24.6 periods in the long run at ss, 1.35 V, -40 C (`runs/bias-settling`), so `tran` settles 125 periods, five of them; this breaks R7's point budget (row wicpa:todo:tran_budget) |
 
 ## The second review's cases, as they hold for the plan
@@ -55,8 +55,8 @@ commands and every figure are in `runs/review2/README.md`.
 | id | finding, in short | held by |
 |---|---|---|
 | C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | held as far as it can be: the extracted pair's charge and wiring are measured (`runs/pair-charge`), the sizing subtracts both and refuses a stack over the shunt C, and the stack was resized to 400 / 760 um (`runs/stack-study`). No MIM large enough for open_shunt_cap to fail vds_cascode leaves the power rows in reach (bare devices: about 40 % of the shunt C; with the wiring none of the sizes run), so the layout's MIM is at most the 0.044 pF left, and the fault stays listed (row wicpa:todo:fault_open_shunt_cap). The wiring's cost: with the extracted pair the stage misses pout and pae (row wicpa:todo:stack_extracted) |
-| C2 | a MIM stack's middle node cannot meet the four-period rule within loss and budgets | held on the schematic: 1 Mohm res_xhigh_po ladders across each unit (`xschem/classe_stage.sch`); the long run of the middle nodes waits for the stage's layout |
+| C2 | a MIM stack's middle node cannot meet the four-period rule within loss | held: the ladder sets only the middle node's DC, and the stack's own capacitors hold its AC split, so the node is exempt from the four-period rule; its time constant is the ladder's 1.29 Mohm times one unit, 1.2 us for C0 (hand calculation, `runs/mim-cap`). The cell mim_s2_21p435 holds the middle node at VDD / 2 within 3 % at the three primitive corners (row mid_mim_s2_21p435, `signoff run signoff/primitives.toml`). The long run of the middle nodes in the stage waits for the stage's layout |
 | C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: the driver takes 0.47 of the stage's DC power at ss, 1.35 V, 125 C on the schematic (`docs/design.md`, `signoff run signoff/classe_stage.toml`), and the taper now scales with the switch; row wicpa:todo:design_targets; the driver's own configuration is step 5 |
-| C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.27 V at every corner (`signoff run signoff/classe_stage.toml`) |
+| C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.23 V at every corner (`signoff run signoff/classe_stage.toml`); `MimArray` draws such stacks (cell mim_s2_21p435) |
 | C5 | a 0.5 mA rest limit could not show that G rests low | held on the schematic: locked rows rest_current (10 uA) and rest_gate (50 mV) over 13 corners and 20 samples, bench `rest` |
 
