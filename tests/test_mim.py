@@ -1,4 +1,4 @@
-"""MimArray: refused sizes, capacitance by hand, a hand count of a small stack, its schematic."""
+"""MimArray: refused sizes, capacitance against a hand calculation, a hand count of a small stack, its schematic."""
 
 import re
 from collections import Counter
