@@ -30,7 +30,7 @@ def test_refused(kw, says):
 
 
 def test_least_unit_is_taken():
-    assert MimArray(1.0, 1.0, 1, 1).array_w == tech.CAPM_W
+    assert MimArray(1.0, 1.0, 1, 1).array_w == tech.MIM_MIN_NM
 
 
 def test_capacitance_by_hand():

@@ -117,15 +117,13 @@ LADDER_L_UM = 175
 # ---- MIM arrays: cap_mim_m3_1 drawn as Magic types, and their res_xhigh_po ladders
 # The rating is the range over which the kit's SPICE model is valid, |Vc0 - Vc1| = 0 to 5.0 V,
 # from the SkyWater SKY130 PDK documentation, Device Details, "MiM capacitors", section "Spice
-# Model Information" (docs/rules/device-details/cap_mim).  The documents give no other figure.
+# Model Information".  The documents give no other figure.
 MIM_RATING_V = 5.0
-CAPM_W = 1000           # capm.1       min width of capm
 CAPM_SP = 840           # capm.2a      capm spacing
 CAPM_BOT_SP = 1200      # capm.2b      bottom plate to bottom plate
 M3_ENC_CAPM = 140       # capm.3       metal3 enclosure of capm
 CAPM_ENC_VIA3 = 140     # capm.4       capm enclosure of via3
 CAPM_VIA3_SP = 140      # capm.5       capm spacing to via3
-CAPM_VIA2_SP = 140      # capm.8       capm spacing to via2
 CAPM_M3_SP = 1340       # capm.11      capm to unrelated metal3 (the kit's Magic deck)
 M4_ENC_MIMCC = 5        # m4.3 - via3.4  metal4 past the mimcc area
 # The kit's model card (r+c corners, tt): camimc 2.00 fF/um2, cpmimc 0.19 fF/um on the drawn
@@ -136,7 +134,6 @@ MIM_DW_MODEL_UM = -0.025
 XPO_W = 350             # p+ poly.1a   res_xhigh_po width, the 0p35 size
 XPC_L = 2160            # licon.1c + li.5  poly resistor contact past the body
 XPO_SP = 480            # poly.9       resistor to resistor and to diffusion, as the kit's PCell
-XPO_RSH = 2000          # ohm/sq, res_xhigh_po body
 
 # ---- devices: model name, Magic types, rules that differ between them
 DEVICES = {

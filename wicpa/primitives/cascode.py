@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from wicpa import tech
-from wicpa.primitives.rings import DnwRing, PtapRing
+from wicpa.primitives.rings import TAP_RING_W, DnwRing, PtapRing, grown
 from wicpa.primitives.strap import PowerStrap
 from wicpa.primitives.switch import SizeError, SwitchArray
 from wicpa.tcl import Cell
@@ -71,6 +71,12 @@ class CascodePair:
             object.__setattr__(self, "_thick", thick)
         object.__setattr__(self, "_nf", (nt, nk))
         object.__setattr__(self, "_comb", comb)
+
+        # thick diffusion to the deep n-well ring's n-well, through the p-tap ring
+        if self.rings:
+            gap = tech.DIFF_TAP_RING_SP + TAP_RING_W + tech.PTAP_NW_SP
+            if gap < tech.MVDIFF_LVNW_SP:
+                raise SizeError(f"cascode diffusion to n-well {gap} nm, under {tech.MVDIFF_LVNW_SP} nm (hvi.5)")
 
         # thin and thick diffusions apart by the kit's rule
         placed, columns = self._layout(None)
@@ -181,9 +187,7 @@ class CascodePair:
 
         # guard rings: the p-tap ring joins the body bar, the n-well ring is NW
         if self.rings:
-            x0, y0, x1, y1 = c.bbox()
-            sp = tech.DIFF_TAP_RING_SP
-            ptap = PtapRing((x0 - sp, y0 - sp, x1 + sp, y1 + sp))
+            ptap = PtapRing(grown(c.bbox(), tech.DIFF_TAP_RING_SP))
             ring_m1 = ptap.draw(c)
             inner_edge = ring_m1[0] + tech.MCON + 2 * tech.M1_ENC_MCON
             c.paint(tech.M1, ring_m1[0], bar[1], max(bar[0], inner_edge), bar[3])

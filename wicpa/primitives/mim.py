@@ -48,8 +48,8 @@ class MimArray:
             raise SizeError(f"series = {self.series}: at least 1 section")
         w, h = _nm(self.unit_w_um, "unit width"), _nm(self.unit_h_um, "unit height")
         for what, v in (("unit width", w), ("unit height", h)):
-            if v < tech.CAPM_W:
-                raise SizeError(f"{what} = {v / 1000} um is under capm's minimum {tech.CAPM_W / 1000} um (capm.1)")
+            if v < tech.MIM_MIN_NM:
+                raise SizeError(f"{what} = {v / 1000} um is under capm's minimum {tech.MIM_MIN_NM / 1000} um (capm.1)")
         if round(self.ladder_w_um * 1000) != tech.XPO_W:
             raise SizeError(f"ladder width = {self.ladder_w_um} um: the ladder is drawn at the 0p35 size only "
                             f"({tech.XPO_W / 1000} um, p+ poly.1a)")

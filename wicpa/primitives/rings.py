@@ -20,6 +20,14 @@ def _checked(inner: Box, what: str) -> Box:
     return tuple(int(v) for v in inner)
 
 
+TAP_RING_W = tech.LICON + 2 * tech.TAP_ENC_LICON_1D   # a licon and its tap enclosure either side
+
+
+def grown(box: Box, by: int) -> Box:
+    x0, y0, x1, y1 = box
+    return (x0 - by, y0 - by, x1 + by, y1 + by)
+
+
 def _frame(cell, layer: str, outer: Box, width: int):
     """A closed frame of WIDTH inside OUTER, as four overlapping bars."""
     x0, y0, x1, y1 = outer
@@ -63,11 +71,11 @@ def _contacted_frame(cell, diff: str, contact: str, outer: Box, width: int) -> B
 @dataclass(frozen=True)
 class PtapRing:
     inner: Box                      # nm, the region the ring closes around
-    width_nm: int = tech.LICON + 2 * tech.TAP_ENC_LICON_1D
+    width_nm: int = TAP_RING_W
 
     def __post_init__(self):
         object.__setattr__(self, "inner", _checked(self.inner, "p-tap ring"))
-        least = tech.LICON + 2 * tech.TAP_ENC_LICON_1D
+        least = TAP_RING_W
         if not tech.on_grid(self.width_nm):
             raise SizeError(f"p-tap ring: width {self.width_nm} nm is off the {tech.GRID} nm grid (x.1b)")
         if self.width_nm < least:
@@ -76,9 +84,7 @@ class PtapRing:
 
     @property
     def outer(self) -> Box:
-        x0, y0, x1, y1 = self.inner
-        w = self.width_nm
-        return (x0 - w, y0 - w, x1 + w, y1 + w)
+        return grown(self.inner, self.width_nm)
 
     def draw(self, cell) -> Box:
         """Paints the ring; returns its metal1 frame's outer box."""
@@ -95,9 +101,7 @@ class DnwRing:
     @property
     def dnwell(self) -> Box:
         """Deep n-well: the inner box, p-tap to n-well spacing, and the n-well's inside overlap."""
-        grow = tech.PTAP_NW_SP + tech.NW_DNW_IN
-        x0, y0, x1, y1 = self.inner
-        box = (x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        box = grown(self.inner, tech.PTAP_NW_SP + tech.NW_DNW_IN)
         if min(box[2] - box[0], box[3] - box[1]) < tech.DNW_W:
             raise SizeError(f"deep n-well {box[2] - box[0]} x {box[3] - box[1]} nm is under {tech.DNW_W} nm (dnwell.2)")
         return box
@@ -105,13 +109,11 @@ class DnwRing:
     @property
     def nwell_width_nm(self) -> int:
         return max(tech.NW_W, tech.NW_DNW_IN + tech.NW_DNW_OUT,
-                   tech.LICON + 2 * tech.TAP_ENC_LICON_1D + 2 * tech.NW_ENC_NTAP)
+                   TAP_RING_W + 2 * tech.NW_ENC_NTAP)
 
     @property
     def outer(self) -> Box:
-        x0, y0, x1, y1 = self.dnwell
-        out = tech.NW_DNW_OUT
-        return (x0 - out, y0 - out, x1 + out, y1 + out)
+        return grown(self.dnwell, tech.NW_DNW_OUT)
 
     def draw(self, cell) -> Box:
         """Paints the deep n-well, the n-well frame on its edge and the n-tap ring in it;
@@ -119,7 +121,5 @@ class DnwRing:
         cell.paint(tech.DNWELL, *self.dnwell)
         w = self.nwell_width_nm
         _frame(cell, tech.NWELL, self.outer, w)
-        tap_w = tech.LICON + 2 * tech.TAP_ENC_LICON_1D
-        inset = (w - tap_w) // 2
-        x0, y0, x1, y1 = self.outer
-        return _contacted_frame(cell, tech.NTAP, tech.NTAPC, (x0 + inset, y0 + inset, x1 - inset, y1 - inset), tap_w)
+        inset = (w - TAP_RING_W) // 2
+        return _contacted_frame(cell, tech.NTAP, tech.NTAPC, grown(self.outer, -inset), TAP_RING_W)

@@ -37,11 +37,12 @@ Three choices came from the corner runs rather than from the relations:
   22.5 mA at tt, 3.45 nH drops 39.7 mV (2.6 %), and 3.5 nH would drop 3.0 %.
 - **A low loaded Q.** L0's series resistance is Q R / 30, so Q 2 loses 3.3 ohm in series with
   the load where Q 5 would lose 8.3 ohm. It also keeps C0 under 5 V. The price is the second
-  harmonic: the stretch row h2 is missed at every corner (-21 to -11 dBc against -30).
+  harmonic: the stretch row h2 is missed at every corner (-23 to -11 dBc against -30).
 - **A capacitive series arm.** C0 is drawn below resonance with L0 (`x0_ohm = -40`). In tuning
   runs of the `tran` bench on the schematic, PAE at ss, 1.35 V, 125 C rose from 24.2 % at x0 =
   -15 ohm to 26.6 % at -40 ohm, and Pout at ff, 1.35 V, 125 C fell from 10.1 to 9.5 dBm. Those
-  runs were not committed; the chosen point's figures are below.
+  runs, on the first draft's 840 um cascode, were not committed; the drawn point's figures are
+  below.
 
 ## Stack and the shunt capacitance bound
 
@@ -82,8 +83,9 @@ wicpa:todo:stack_extracted).
 
 The shunt capacitor and C0 are each two MIM units in series. A ladder of 1 Mohm res_xhigh_po
 resistors, one across each unit, splits the DC evenly and holds the middle nodes. No unit sees
-more than 3.23 V at any corner (row mim_voltage). The 5 V figure is the review's. It has not
-yet been checked against the kit's documents; that comes with MimArray (build order step 4).
+more than 3.23 V at any corner (row mim_voltage). A unit is rated 0 to 5.0 V across its plates
+(SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model
+Information; `runs/mim-cap`).
 
 A wider stack performs better at the low-supply corners, but it breaks the bound. In
 `runs/design-study/gate.csv` (square drive, fixed cascode gate, ss, 1.35 V, 125 C, Q 2.5, feed
@@ -235,6 +237,5 @@ No layout of the stage, so no DRC, LVS or extraction of it; the layout rows stay
 stack alone was extracted and run in the stage at three corners (`runs/stack-study`); the
 extracted stage at every corner takes about 25 minutes a batch of three and is not part of CI.
 The benches band and off (stretch rows flatness and leakage) are not written. The thin-only
-halving case and the driver's configuration with its own rows are not built. The MIM's 5 V
-rating was not checked against the kit's documents. The tuning runs that chose the feed, x0 and
+halving case and the driver's configuration with its own rows are not built. The tuning runs that chose the feed, x0 and
 the first draft's driver taper were run in scratch copies and are not committed.
