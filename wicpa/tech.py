@@ -31,6 +31,7 @@ POLY_ENC_LICON = 50     # licon.8      poly enclosure of poly contact
 POLY_ENC_LICON_1D = 80  # licon.8a     poly enclosure of poly contact, one direction
 LICON_GATE_SP = 55      # licon.11     diffusion contact to gate spacing
 PCON_DIFF_SP = 190      # licon.14     poly contact to diffusion spacing
+PCON_PDIFF_SP = 235     # licon.9 + psdm.5a  poly contact to p-diffusion spacing
 
 # ---- li
 LI_W = 170              # li.1         li width
@@ -88,9 +89,12 @@ M5_W = 1600             # m5.1
 M5_SP = 1600            # m5.2
 M5_ENC_VIA4 = 310       # m5.3
 
-# ---- wells: the deep n-well ring and the p-tap ring inside it
+# ---- wells: the pfet n-well, the deep n-well ring and the p-tap ring inside it
 DNW_W = 3000            # dnwell.2     deep n-well width
 NW_W = 840              # nwell.1      n-well width
+NW_SP = 1270            # nwell.2a     n-well spacing
+NW_ENC_PDIFF = 180      # diff/tap.8   n-well enclosure of p-diffusion
+NDIFF_NW_SP = 340       # diff/tap.9   n-diffusion to n-well spacing
 NW_DNW_OUT = 400        # nwell.5a     n-well overlap of the deep n-well's edge, outside
 NW_DNW_IN = 1030        # nwell.7      n-well overlap of the deep n-well's edge, inside
 NW_ENC_NTAP = 180       # diff/tap.10  n-well enclosure of n-tap
@@ -145,6 +149,7 @@ DEVICES = {
         "w_min": FET_W,           # diff/tap.2
         "diff_w_min": DIFF_W,     # diff/tap.1
         "tap_sp": DIFF_TAP_SP,    # diff/tap.3
+        "pcon_sp": PCON_DIFF_SP,  # licon.14
     },
     "nfet_g5v0d10v5": {
         "model": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -154,6 +159,20 @@ DEVICES = {
         "w_min": FET_W,           # diff/tap.2
         "diff_w_min": MVDIFF_W,   # diff/tap.14
         "tap_sp": MVDIFF_MVTAP_SP,  # diff/tap.3
+        "pcon_sp": PCON_DIFF_SP,  # licon.14
+    },
+    "pfet_01v8": {
+        "model": "sky130_fd_pr__pfet_01v8",
+        "diff": "pdiff", "fet": "pfet", "diffc": "pdc",
+        "tap": "nsubdiff", "tapc": "nsc",
+        "l_min": POLY_W,          # poly.1a
+        "w_min": FET_W,           # diff/tap.2
+        "diff_w_min": DIFF_W,     # diff/tap.1
+        "tap_sp": DIFF_TAP_SP,    # diff/tap.3
+        "pcon_sp": PCON_PDIFF_SP,  # licon.9 + psdm.5a
+        "well": "nwell",
+        "well_enc": NW_ENC_PDIFF,     # diff/tap.8
+        "well_enc_tap": NW_ENC_NTAP,  # diff/tap.10
     },
 }
 

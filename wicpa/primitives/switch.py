@@ -1,4 +1,4 @@
-"""SwitchArray: fingers of one nfet on a shared diffusion."""
+"""SwitchArray: fingers of one transistor on a shared diffusion, a pfet in its own n-well."""
 
 from dataclasses import dataclass
 
@@ -8,6 +8,21 @@ from wicpa.tcl import Cell
 
 class SizeError(ValueError):
     pass
+
+
+def _grown(box, by: int):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def _span(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def _widened(box, least: int):
+    """BOX grown about its middle to at least LEAST in each direction."""
+    x0, y0, x1, y1 = box
+    dx, dy = max(0, least - (x1 - x0)), max(0, least - (y1 - y0))
+    return (x0 - tech.snap(dx / 2), y0 - tech.snap(dy / 2), x1 + dx - tech.snap(dx / 2), y1 + dy - tech.snap(dy / 2))
 
 
 def _nm(um: float, what: str) -> int:
@@ -114,6 +129,13 @@ class SwitchArray:
                           width_um=None if width_nm is None else width_nm / 1000, limit="rms")
 
     @property
+    def well_clear_nm(self) -> int:
+        """Margin of the outline around a pfet's n-well: n-diffusion spacing (diff/tap.9), and half
+        the n-well spacing (nwell.2a) so that two pfet arrays may share an outline edge."""
+        half = tech.GRID * -(-tech.NW_SP // (2 * tech.GRID))
+        return max(tech.NDIFF_NW_SP, half)
+
+    @property
     def pad_w_nm(self) -> int:
         """Metal1 pad between two fingers: a via1 with its enclosure (via.4a)."""
         return tech.VIA1 + 2 * tech.M1_ENC_VIA1
@@ -150,7 +172,8 @@ class SwitchArray:
 
     def place(self, cell: Cell, ox: int, oy: int) -> dict[str, tuple[int, int, int, int]]:
         """Draws the array with its diffusion's lower left corner at (ox, oy); returns its metal1
-        pieces (drain_comb, source_comb, rail_l, rail_r, tap_m1, outline), moved there."""
+        pieces (drain_comb, source_comb, rail_l, rail_r, tap_m1), the n-well (well, None for an
+        nfet) and the outline that neighbours keep clear of, moved there."""
         c = _Moved(cell, ox, oy)
         d = tech.DEVICES[self.device]
         w, nf = self._w, self.nf
@@ -169,7 +192,7 @@ class SwitchArray:
         m_hi = mrows[-1] + tech.MCON + tech.M1_ENC_MCON_1D
 
         # gate straps: poly bar at top and bottom, li over poly contacts, li out to the rails
-        gap = max(tech.POLY_EXT_GATE, tech.PCON_DIFF_SP - tech.POLY_ENC_LICON)
+        gap = max(tech.POLY_EXT_GATE, d["pcon_sp"] - tech.POLY_ENC_LICON)
         strap_h = tech.LICON + 2 * tech.POLY_ENC_LICON
         top_strap = (w + gap, w + gap + strap_h)
         bot_strap = (-gap - strap_h, -gap)
@@ -250,15 +273,16 @@ class SwitchArray:
             else:       # source
                 c.paint(tech.M1, fx0, source_comb[1], fx1, m_hi)
 
-        # body: a p-tap strip beyond one comb, li, mcon and metal1
-        tap_m1 = None
+        # body: a tap strip beyond one comb, li, mcon and metal1
+        tap_m1 = tap_diff = None
         if self.tap != "none":
             if self.tap == "below":
                 ty = source_comb[1] - sp - tech.M1_ENC_MCON - tech.MCON   # contact row
             else:
                 ty = drain_comb[3] + sp + tech.M1_ENC_MCON
             tap_x0, tap_x1 = rail_l[0], rail_r[1]
-            c.paint(d["tap"], tap_x0, ty - tech.TAP_ENC_LICON_1D, tap_x1, ty + tech.LICON + tech.TAP_ENC_LICON_1D)
+            tap_diff = (tap_x0, ty - tech.TAP_ENC_LICON_1D, tap_x1, ty + tech.LICON + tech.TAP_ENC_LICON_1D)
+            c.paint(d["tap"], *tap_diff)
             tx0, tx1 = tap_x0 + tech.TAP_ENC_LICON_1D, tap_x1 - tech.TAP_ENC_LICON_1D
             c.paint(tech.LI, tx0, ty, tx1, ty + tech.LICON)
             for cx in self._row(tx0 + tech.LI_ENC_LICON_1D, tx1 - tech.LI_ENC_LICON_1D, tech.LICON, tech.LICON_SP):
@@ -268,11 +292,23 @@ class SwitchArray:
             tap_m1 = (tx0, ty - tech.M1_ENC_MCON, tx1, ty + tech.MCON + tech.M1_ENC_MCON)
             c.paint(tech.M1, *tap_m1)
 
+        # n-well of a pfet around its diffusion and n-tap
+        well = None
+        if "well" in d:
+            around = [_grown((0, 0, xd, w), d["well_enc"])]
+            if tap_diff is not None:
+                around.append(_grown(tap_diff, d["well_enc_tap"]))
+            well = _widened(_span(around), tech.NW_W)
+            c.paint(d["well"], *well)
+
         top = tap_m1[3] if self.tap == "above" else drain_comb[3]
         bottom = tap_m1[1] if self.tap == "below" else source_comb[1]
+        outline = (rail_l[0], bottom, rail_r[1], top)
+        if well is not None:
+            outline = _span([outline, _grown(well, self.well_clear_nm)])
         pieces = {"drain_comb": drain_comb, "source_comb": source_comb, "rail_l": (rail_l[0], rail_y0, rail_l[1], rail_y1),
                   "rail_r": (rail_r[0], rail_y0, rail_r[1], rail_y1), "tap_m1": tap_m1,
-                  "outline": (rail_l[0], bottom, rail_r[1], top)}
+                  "well": well, "outline": outline}
         return {k: (None if v is None else (v[0] + ox, v[1] + oy, v[2] + ox, v[3] + oy)) for k, v in pieces.items()}
 
 

@@ -7,13 +7,19 @@ written apart from the layout (`wicpa/schematic.py`), so that LVS compares two d
 
 ## SwitchArray
 
-An nfet_01v8 or nfet_g5v0d10v5 with `nf` fingers of width `w` on one shared diffusion. The
-strips alternate source and drain, both end strips are sources, and each strip has one column
-of licon, li and mcon under a metal1 finger. Drain fingers rise to a metal1 comb above the
-array and source fingers fall to one below it. The gates join poly straps at both ends, whose li
-runs out to a metal1 rail on each side. A p-tap strip (the body) sits below the source comb, or
-above the drain comb, or is left out. The rails are wide enough for a via1, so that a gate bus
-on metal2 can land on them.
+An nfet_01v8, nfet_g5v0d10v5 or pfet_01v8 with `nf` fingers of width `w` on one shared
+diffusion. The strips alternate source and drain, both end strips are sources, and each strip
+has one column of licon, li and mcon under a metal1 finger. Drain fingers rise to a metal1 comb
+above the array and source fingers fall to one below it. The gates join poly straps at both
+ends, whose li runs out to a metal1 rail on each side. A tap strip (the body, n-tap for the
+pfet) sits below the source comb, or above the drain comb, or is left out. The rails are wide
+enough for a via1, so that a gate bus on metal2 can land on them.
+
+A pfet array gets its own n-well around the diffusion and the n-tap. The outline that `place()`
+returns is the well grown by half the n-well spacing (nwell.2a), which is more than the
+n-diffusion spacing (diff/tap.9), so an nfet or another pfet array can be placed with its
+outline one metal1 spacing away. The pfet's poly contacts must keep further from p-diffusion
+(licon.9 + psdm.5a) than an nfet's from n-diffusion, so its gate straps sit 45 nm further out.
 
 With `strap_layers` and `peak_ma`, both combs are PowerStraps: the comb height is the strap
 width, and the upper layers and vias lie over the comb.
