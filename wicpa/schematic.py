@@ -5,12 +5,13 @@
 
 from pathlib import Path
 
-MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5"}
+MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
+          "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
 HEADER = "* written by wicpa.schematic from wicpa.cells; do not edit\n"
 
 
 def switch_array(name: str, device: str, w_um: float, l_um: float, nf: int, **_layout_only) -> str:
-    """nf parallel fingers of one nfet: drain D, gate G, source S, body B."""
+    """nf parallel fingers of one transistor: drain D, gate G, source S, body B."""
     if device not in MODELS:
         raise ValueError(f"unknown device '{device}'")
     return (f"* {name}: {nf} fingers of {device}, w = {w_um} um, l = {l_um} um each\n"
