@@ -135,6 +135,13 @@ XPO_W = 350             # p+ poly.1a   res_xhigh_po width, the 0p35 size
 XPC_L = 2160            # licon.1c + li.5  poly resistor contact past the body
 XPO_SP = 480            # poly.9       resistor to resistor and to diffusion, as the kit's PCell
 
+# ---- poly resistors: res_high_po is Magic's xhrpoly, res_xhigh_po its uhrpoly, both ended by xpc
+XPO_SIZES = (350, 690, 1410, 2850, 5730)  # p+ poly.1a  the widths of the kit's devices (_0p35 to _5p73)
+POLY_RESISTORS = {
+    "res_high_po": {"model": "sky130_fd_pr__res_high_po", "body": "xhrpoly", "head": "xpc"},
+    "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "body": "uhrpoly", "head": "xpc"},
+}
+
 # ---- devices: model name, Magic types, rules that differ between them
 DEVICES = {
     "nfet_01v8": {
