@@ -5,10 +5,10 @@ from pathlib import Path
 
 from wicpa import magic, schematic
 from wicpa.cells import PRIMITIVE_CELLS
-from wicpa.primitives import CascodePair, MimArray, PowerStrap, SwitchArray
+from wicpa.primitives import CascodePair, MimArray, PolyResistor, PowerStrap, SwitchArray
 
 PRIMITIVES = {"SwitchArray": SwitchArray, "PowerStrap": PowerStrap, "CascodePair": CascodePair,
-              "MimArray": MimArray}
+              "MimArray": MimArray, "PolyResistor": PolyResistor}
 
 
 def layout(name: str, build: Path) -> Path:

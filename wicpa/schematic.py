@@ -6,6 +6,7 @@
 from pathlib import Path
 
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5"}
+RESISTORS = {"res_high_po": "sky130_fd_pr__res_high_po", "res_xhigh_po": "sky130_fd_pr__res_xhigh_po"}
 HEADER = "* written by wicpa.schematic from wicpa.cells; do not edit\n"
 
 
@@ -57,7 +58,22 @@ def mim_array(name: str, unit_w_um: float, unit_h_um: float, rows: int, cols: in
             f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n")
 
 
-WRITERS = {"SwitchArray": switch_array, "CascodePair": cascode_pair, "MimArray": mim_array}
+def poly_resistor(name: str, model: str, w_um: float, l_um: float, segments: int = 1) -> str:
+    """SEGMENTS equal resistors in series from P to M, bodies on B: each carries its own heads in
+    the kit's model, as each drawn segment does."""
+    if model not in RESISTORS:
+        raise ValueError(f"unknown resistor '{model}'")
+    nodes = ["P"] + [f"N{k}" for k in range(1, segments)] + ["M"]
+    each = round(l_um / segments, 6)
+    lines = [f"XR{k + 1} {nodes[k]} {nodes[k + 1]} B {RESISTORS[model]} w={w_um:g} l={each:g}"
+             for k in range(segments)]
+    return (f"* {name}: {model}, w = {w_um:g} um, l = {l_um:g} um in {segments} segment(s)\n"
+            + HEADER +
+            f".subckt {name} P M B\n" + "\n".join(lines) + f"\n.ends {name}\n")
+
+
+WRITERS = {"SwitchArray": switch_array, "CascodePair": cascode_pair, "MimArray": mim_array,
+           "PolyResistor": poly_resistor}
 
 
 def write(name: str, kind: str, params: dict, folder: Path) -> Path:

@@ -3,5 +3,6 @@ from wicpa.primitives.switch import SizeError, SwitchArray
 from wicpa.primitives.strap import PowerStrap
 from wicpa.primitives.cascode import CascodePair
 from wicpa.primitives.mim import MimArray
+from wicpa.primitives.resistor import PolyResistor
 
-__all__ = ["CascodePair", "MimArray", "PowerStrap", "SizeError", "SwitchArray"]
+__all__ = ["CascodePair", "MimArray", "PolyResistor", "PowerStrap", "SizeError", "SwitchArray"]
