@@ -21,4 +21,6 @@ PRIMITIVE_CELLS = {
                                          "rings": True}),
     "mim_2x2_7p35": ("MimArray", {"unit_w_um": 7.35, "unit_h_um": 7.35, "rows": 2, "cols": 2}),
     "mim_s2_21p435": ("MimArray", {"unit_w_um": 21.435, "unit_h_um": 21.435, "rows": 1, "cols": 1, "series": 2}),
+    "res_hpo_0p35_3": ("PolyResistor", {"model": "res_high_po", "w_um": 0.35, "l_um": 3.0}),
+    "res_hpo_0p35_200_f8": ("PolyResistor", {"model": "res_high_po", "w_um": 0.35, "l_um": 200.0, "segments": 8}),
 }
