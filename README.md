@@ -10,13 +10,15 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 
 ## What is built today
 
-- The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing` and
-  `MimArray` (`wicpa/primitives/`) in eleven signed-off cells: four switch arrays (one with its
-  combs strapped to metal3), two cascode pairs, 40 um / 80 um and the stage's 400 um / 760 um,
-  the same two pairs in a p-tap ring and a deep n-well ring, and two MIM cells, an array and a
-  two-unit series stack with its resistor ladder (`docs/primitives.md`). The pairs' drain charge
-  is measured on their extraction and held to the class E network's shunt capacitance, and
-  `make check-rings` counts the rings around every switch array of the ringed cells.
+- The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing`,
+  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in thirteen signed-off cells: four switch
+  arrays (one with its combs strapped to metal3), two cascode pairs, 40 um / 80 um and the
+  stage's 400 um / 760 um, the same two pairs in a p-tap ring and a deep n-well ring, two MIM
+  cells, an array and a two-unit series stack with its resistor ladder, and two res_high_po
+  resistors, 0.35 x 3 um straight and 0.35 x 200 um in eight segments (`docs/primitives.md`).
+  The pairs' drain charge is measured on their extraction and held to the class E network's
+  shunt capacitance, and `make check-rings` counts the rings around every switch array of the
+  ringed cells.
 - The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
   the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
 - The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
@@ -59,7 +61,7 @@ clone, with an empty HOME) and prints `signoff/pending`.
 
     wicpa/tech.py         rule values (nm, each with the kit's rule name) and Magic type names
     wicpa/tcl.py          Magic Tcl writer;  wicpa/magic.py  runs Magic in a run folder
-    wicpa/primitives/     SwitchArray, PowerStrap, CascodePair, PtapRing, DnwRing, MimArray
+    wicpa/primitives/     SwitchArray, PowerStrap, CascodePair, PtapRing, DnwRing, MimArray, PolyResistor
     wicpa/checks/         rings.py: the ring count (`make check-rings`)
     wicpa/cells.py        the primitive cells' parameters
     wicpa/schematic.py    their SPICE schematics, written apart from the layout path
@@ -67,7 +69,7 @@ clone, with an empty HOME) and prints `signoff/pending`.
     wicpa/blocks/         classe_stage: the stage and driver schematics from the record
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), mim_cap, tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), mim_cap, res_value, tran, rest
     signoff/              signoff configurations, the locked limits, pending
     docs/design.md        the design study;  docs/primitives.md  the primitive cells
     docs/review.md        the review table

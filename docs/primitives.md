@@ -99,9 +99,40 @@ mim_cap measures each cell's capacitance and Q at 2.44 GHz and the stack's middl
 ff_hv_cold, mostly from the ladder with its li taps; for C0 that is about 0.5 ohm in series, 1 %
 of the output.
 
+## PolyResistor
+
+A res_high_po or res_xhigh_po of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um),
+drawn from Magic's types with no kit cell: xhrpoly for res_high_po, uhrpoly for res_xhigh_po,
+each body between two xpc heads 2.16 um long (licon.1c + li.5). The length `l_um` is the l
+that the model and LVS see. It is drawn in `segments` equal straight segments, 0.48 um apart
+(poly.9), joined by li across alternate heads. Magic reports a segment's l as its body plus
+0.16 um, so each body is drawn that much short, as in the MIM ladder, and must stay at least
+0.35 um long (p+ poly.1a), so a segment's l is 0.51 um at least. Each port is a metal1 pad with
+one row of mcons beyond its head: P above the first segment, and M above the last segment for
+an even count, else below it. A p-tap column 0.48 um left of the first segment ties the
+substrate to B.
+
+| port | layer | net |
+|---|---|---|
+| P | metal1 | first segment's free head |
+| M | metal1 | last segment's free head |
+| B | metal1 | the resistor's substrate (p-tap) |
+
+The kit's model gives every device its own head resistance, so the schematic writes one
+resistor a segment, in series, and LVS merges them on both sides. The bench res_value measures
+each cell from P to M (`runs/res-value`, with a hand calculation from the model card):
+
+| cell | resistor | area (um2) | R tt / ss_lv_hot / ff_hv_cold |
+|---|---|---|---|
+| res_hpo_0p35_3 | res_high_po 0.35 x 3 um, straight | 14.1 | 4157.7 / 4775.4 / 3620.4 ohm |
+| res_hpo_0p35_200_f8 | res_high_po 0.35 x 200 um, 8 segments | 226.4 | 207.65 / 242.19 / 178.29 kohm |
+
+About 105 ohm of each cell's value is Magic's contact and pad resistance at each port, and
+106 ohm at each turn, on top of the card's heads (5.3 % of res_hpo_0p35_3 at tt).
+
 ## Signed-off cells
 
-All eleven cells pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and are
+All cells of `signoff/primitives.toml` pass DRC (the kit's KLayout deck and Magic's rules) and LVS, and are
 characterised on Magic's RC extraction at the three primitive corners (`signoff run
 signoff/primitives.toml`, SIGNOFF PASS). On-resistance is measured with the gates at vdd and
 50 mV across (`benches/switch_ron.sp`, `benches/stack_ron.sp`); the wiring share is the
