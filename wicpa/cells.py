@@ -12,6 +12,8 @@ PRIMITIVE_CELLS = {
                                         "strap_layers": ["metal1", "metal2", "metal3"], "peak_ma": 40.0}),
     "sw_pfet_nf4": ("SwitchArray", {"device": "pfet_01v8", "w_um": 1.0, "l_um": 0.15, "nf": 4}),
     "sw_pfet_nf40": ("SwitchArray", {"device": "pfet_01v8", "w_um": 5.0, "l_um": 0.15, "nf": 40}),
+    "sw_pfet_lvt_nf4": ("SwitchArray", {"device": "pfet_01v8_lvt", "w_um": 4.0, "l_um": 0.35, "nf": 4}),
+    "sw_nfet_lvt_nf4": ("SwitchArray", {"device": "nfet_01v8_lvt", "w_um": 2.0, "l_um": 0.15, "nf": 4}),
     "cas_40_80": ("CascodePair", {"thin_um": 40.0, "thick_um": 80.0, "subarrays": 2, "finger_um": 5.0,
                                   "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"]}),
     "cas_400_760": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,

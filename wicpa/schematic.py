@@ -6,7 +6,8 @@
 from pathlib import Path
 
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
-          "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+          "pfet_01v8": "sky130_fd_pr__pfet_01v8", "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+          "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 RESISTORS = {"res_high_po": "sky130_fd_pr__res_high_po", "res_xhigh_po": "sky130_fd_pr__res_xhigh_po"}
 HEADER = "* written by wicpa.schematic from wicpa.cells; do not edit\n"
 

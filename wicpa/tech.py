@@ -20,6 +20,7 @@ POLY_DIFF_SP = 75       # poly.4       field poly to diffusion spacing
 DIFF_EXT_GATE = 250     # poly.7       diffusion extension beyond gate
 POLY_EXT_GATE = 130     # poly.8       poly extension beyond gate (endcap)
 MVGATE_L = 500          # poly.13      min gate length of thick-oxide devices
+PFET_LVT_L = 350        # least lmin of the kit's pfet_01v8_lvt model bins (sky130_fd_pr__pfet_01v8_lvt__tt.pm3.spice)
 
 # ---- licon (contact of diffusion, tap and poly to li)
 LICON = 170             # licon.1      contact size
@@ -182,6 +183,12 @@ DEVICES = {
         "well_enc_tap": NW_ENC_NTAP,  # diff/tap.10
     },
 }
+
+# Low-Vt devices: the same shapes with the kit's low-Vt gate types, whose LVTN implant Magic
+# grows from the gate; the pfet's least length is 0.35 um (the kit's lvt pfet model)
+DEVICES["nfet_01v8_lvt"] = {**DEVICES["nfet_01v8"], "model": "sky130_fd_pr__nfet_01v8_lvt", "fet": "nfetlvt"}
+DEVICES["pfet_01v8_lvt"] = {**DEVICES["pfet_01v8"], "model": "sky130_fd_pr__pfet_01v8_lvt", "fet": "pfetlvt",
+                            "l_min": PFET_LVT_L}
 
 # ---- the metal stack, bottom up: min width, spacing, wide spacing (nm), sheet resistance
 # (ohm/sq, from the kit's technology LEF named below)

@@ -55,7 +55,7 @@ class SwitchArray:
         if self.w_um * 1000 < d["w_min"] - 1e-6:
             raise SizeError(f"w = {self.w_um} um is under {self.device}'s minimum {d['w_min'] / 1000} um (diff/tap.2)")
         if self.l_um * 1000 < d["l_min"] - 1e-6:
-            rule = "poly.13" if d["l_min"] == tech.MVGATE_L else "poly.1a"
+            rule = {tech.MVGATE_L: "poly.13", tech.PFET_LVT_L: "the kit's model bins"}.get(d["l_min"], "poly.1a")
             raise SizeError(f"l = {self.l_um} um is under {self.device}'s minimum {d['l_min'] / 1000} um ({rule})")
         if self.comb_um * 1000 < tech.M1_W - 1e-6:
             raise SizeError(f"comb = {self.comb_um} um is under metal1's minimum width {tech.M1_W / 1000} um (m1.1)")

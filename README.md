@@ -11,8 +11,8 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 ## What is built today
 
 - The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing`,
-  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in thirteen signed-off cells: four switch
-  arrays (one with its combs strapped to metal3), two cascode pairs, 40 um / 80 um and the
+  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in seventeen signed-off cells: eight switch
+  arrays (one with its combs strapped to metal3; two pfet_01v8 and two low-Vt arrays), two cascode pairs, 40 um / 80 um and the
   stage's 400 um / 760 um, the same two pairs in a p-tap ring and a deep n-well ring, two MIM
   cells, an array and a two-unit series stack with its resistor ladder, and two res_high_po
   resistors, 0.35 x 3 um straight and 0.35 x 200 um in eight segments (`docs/primitives.md`).

@@ -21,6 +21,12 @@ n-diffusion spacing (diff/tap.9), so an nfet or another pfet array can be placed
 outline one metal1 spacing away. The pfet's poly contacts must keep further from p-diffusion
 (licon.9 + psdm.5a) than an nfet's from n-diffusion, so its gate straps sit 45 nm further out.
 
+The low-Vt devices nfet_01v8_lvt and pfet_01v8_lvt are drawn with the same shapes and the kit's
+low-Vt gate types (nfetlvt, pfetlvt), from which Magic grows the LVTN implant. The lvt pfet's
+least length is 0.35 um, where the kit's model bins start. sw_pfet_lvt_nf4 (4 x 4 um, l 0.35)
+and sw_nfet_lvt_nf4 (4 x 2 um, l 0.15) pass DRC, LVS and extraction in the primitives sign-off;
+no bench measures them yet, nor the two pfet_01v8 cells.
+
 With `strap_layers` and `peak_ma`, both combs are PowerStraps: the comb height is the strap
 width, and the upper layers and vias lie over the comb.
 
