@@ -56,7 +56,7 @@ commands and every figure are in `runs/review2/README.md`.
 |---|---|---|
 | C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | held as far as it can be: the extracted pair's charge and wiring are measured (`runs/pair-charge`), the sizing subtracts both and refuses a stack over the shunt C, and the stack was resized to 400 / 760 um (`runs/stack-study`). No MIM large enough for open_shunt_cap to fail vds_cascode leaves the power rows in reach (bare devices: about 40 % of the shunt C; with the wiring none of the sizes run), so the layout's MIM is at most the 0.044 pF left, and the fault stays listed (row wicpa:todo:fault_open_shunt_cap). The wiring's cost: with the extracted pair the stage misses pout and pae (row wicpa:todo:stack_extracted) |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss | held: the ladder sets only the middle node's DC, and the stack's own capacitors hold its AC split, so the node is exempt from the four-period rule; its time constant is the ladder's 1.29 Mohm times one unit, 1.2 us for C0 (hand calculation, `runs/mim-cap`). The cell mim_s2_21p435 holds the middle node at VDD / 2 within 3 % at the three primitive corners (row mid_mim_s2_21p435, `signoff run signoff/primitives.toml`). The long run of the middle nodes in the stage waits for the stage's layout |
-| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: the driver takes 0.47 of the stage's DC power at ss, 1.35 V, 125 C on the schematic (`docs/design.md`, `signoff run signoff/classe_stage.toml`), and the taper now scales with the switch; row wicpa:todo:design_targets. Four-inverter chains in `runs/driver-study` take 4.3 to 4.9 mW at that corner (the budget is 4.76 mW) but none yet holds every row; the driver's own configuration is step 5 |
+| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: the driver takes 0.47 of the stage's DC power at ss, 1.35 V, 125 C on the schematic (`docs/design.md`, `signoff run signoff/classe_stage.toml`), and the taper now scales with the switch; row wicpa:todo:design_targets. Four-inverter chains in `runs/driver-study` take 4.0 to 4.9 mW at that corner (the budget is 4.76 mW) but none yet holds every row; the driver's own configuration is step 5 |
 | C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.23 V at every corner (`signoff run signoff/classe_stage.toml`); `MimArray` draws such stacks (cell mim_s2_21p435) |
 | C5 | a 0.5 mA rest limit could not show that G rests low | held on the schematic: locked rows rest_current (10 uA) and rest_gate (50 mV) over 13 corners and 20 samples, bench `rest` |
 

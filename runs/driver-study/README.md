@@ -35,10 +35,10 @@ Both write their decks and logs under `build/driver-study/`. They need `make net
 
 ## Results
 
-At ss, 1.35 V, 125 C, the four-inverter chains draw 4.3 to 4.9 mW against the committed
-10.1 mW, and the stage gives 10.3 to 10.6 dBm, 38 to 41 % drain efficiency and 32 to 33 % PAE
-(the cascode gate's pump excluded, about 0.9 mW in the committed design: its 10.1 mW less the
-chain's 9.17 mW). For T4a and U2 the bias node settles with a time constant of 1 to 2.7 carrier
+At ss, 1.35 V, 125 C, the four-inverter chains draw 4.0 to 4.9 mW against the committed
+10.1 mW. With T4a, U1 and U2 the stage gives 10.3 to 10.6 dBm, 38 to 41 % drain efficiency and
+32 to 33 % PAE, U3 only 29.7 % and 25.5 %. These figures leave out the cascode gate's pump,
+about 0.9 mW in the committed design (its 10.1 mW less the chain's 9.17 mW). For T4a and U2 the bias node settles with a time constant of 1 to 2.7 carrier
 periods at every corner, except T4a at tt, 1.35 V, -40 C, where N1's mean had not settled
 within the 40 periods. VDRV settles within one period, except U2 at ff, 1.65 V, 125 C (1.4
 periods); a figure under one period reads about 19 % long (`tests/test_driver_study.py`).
