@@ -1,10 +1,11 @@
 """Drain charge and effective capacitance from pair_charge's waveform files."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+import post
 
 LEAST_POINTS = 3
 
@@ -103,21 +104,7 @@ def figures(folder: Path) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) > 1:
-        folder = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("charge.py: give the run folder as the argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder)
-    except WaveformError as error:
-        print(f"charge.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, "charge.py", figures, (WaveformError, OSError))
 
 
 if __name__ == "__main__":

@@ -125,7 +125,7 @@ def test_netlist_sizes_equal_the_record(tmp_path):
     record = stage.size()
     out = netlist(ROOT / "xschem/classe_stage.sch", tmp_path / "classe_stage.spice", tmp_path / "run", root=ROOT)
     text = out.read_text()
-    found = {**netlist_devices(text, cell="classe_stage"), **netlist_devices(text, cell="classe_driver")}
+    found = {**netlist_devices(text, cell="classe_stage"), **netlist_devices(text, cell="classe_driver_draft")}
     for name, params in record["devices"].items():
         line = found[name]
         assert line["model"] == f"sky130_fd_pr__{params['model']}", name
@@ -136,6 +136,21 @@ def test_netlist_sizes_equal_the_record(tmp_path):
         if "mult" in params:
             assert float(line["m"]) == pytest.approx(float(params["mult"])), f"{name} m"
     assert set(found) == set(record["devices"]) | {"XDRV"}
+
+
+def test_driver_netlist_sizes_equal_the_record(tmp_path):
+    record = stage.size()
+    out = netlist(ROOT / "xschem/classe_driver.sch", tmp_path / "classe_driver.spice", tmp_path / "run", root=ROOT)
+    found = netlist_devices(out.read_text(), cell="classe_driver")
+    assert set(found) == set(record["driver"])
+    for name, params in record["driver"].items():
+        line = found[name]
+        assert line["model"] == f"sky130_fd_pr__{params['model']}", name
+        for key, value in params.items():
+            if key not in ("model", "mult"):
+                assert float(line[key]) == pytest.approx(float(value)), f"{name} {key}"
+        if "mult" in params:
+            assert float(line["m"]) == pytest.approx(float(params["mult"])), f"{name} m"
 
 
 def bench_params(name: str) -> dict:

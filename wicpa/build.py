@@ -13,7 +13,12 @@ PRIMITIVES = {"SwitchArray": SwitchArray, "PowerStrap": PowerStrap, "CascodePair
 
 def layout(name: str, build: Path) -> Path:
     kind, params = PRIMITIVE_CELLS[name]
-    cell = PRIMITIVES[kind](**params).draw(name)
+    return write(PRIMITIVES[kind](**params).draw(name), build)
+
+
+def write(cell, build: Path) -> Path:
+    """Runs a drawn cell's Tcl in Magic; keeps its .mag and GDS under BUILD."""
+    name = cell.name
     for sub in ("mag", "gds", "tcl"):
         (build / sub).mkdir(parents=True, exist_ok=True)
     cell.save(gds=f"{name}.gds")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from wicpa import build
-from wicpa.blocks import classe_stage
+from wicpa.blocks import classe_driver, classe_stage
 from wicpa.cells import PRIMITIVE_CELLS
 from wicpa.magic import MagicError
 from wicpa.primitives import SizeError
@@ -14,7 +14,8 @@ from wicpa.sizing import stage
 from wicpa.xschem import XschemError
 
 RECORD = Path("sizing/classe_stage.json")
-BLOCKS = ["classe_stage"]
+BLOCKS = ["classe_stage", "classe_driver"]
+LAID_OUT = {"classe_driver"}
 
 
 def main(argv=None) -> int:
@@ -46,17 +47,20 @@ def main(argv=None) -> int:
             for path in classe_stage.write_schematics(stage.read(out / RECORD), root):
                 print(f"wicpa schematic: {path}")
             return 0
-        cells = args.cells or (list(PRIMITIVE_CELLS) + (BLOCKS if args.what == "netlist" else []))
+        cells = args.cells or (list(PRIMITIVE_CELLS) + (BLOCKS if args.what == "netlist" else sorted(LAID_OUT)))
         unknown = [c for c in cells if c not in PRIMITIVE_CELLS and c not in BLOCKS]
         if unknown:
             print(f"wicpa: unknown cell {', '.join(unknown)}", file=sys.stderr)
             return 2
         for cell in cells:
             if cell in BLOCKS:
-                if args.what != "netlist":
+                if args.what == "netlist":
+                    print(f"wicpa netlist: {classe_stage.write_netlist(root, out, cell)}")
+                elif cell in LAID_OUT:
+                    print(f"wicpa layout: {classe_driver.layout(stage.read(out / RECORD), out)}")
+                else:
                     print(f"wicpa: {cell} has no layout yet", file=sys.stderr)
                     return 2
-                print(f"wicpa netlist: {classe_stage.write_netlist(root, out)}")
                 continue
             make = build.layout if args.what == "layout" else build.netlist
             print(f"wicpa {args.what}: {make(cell, out)}")

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=DRAIN}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {xschem/classe_driver.sym} 0 0 0 0 {name=XDRV}
+C {xschem/classe_driver_draft.sym} 0 0 0 0 {name=XDRV}
 C {devices/lab_pin.sym} -80 -10 0 0 {name=l1 lab=RFIN}
 C {devices/lab_pin.sym} -80 10 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 80 -30 0 0 {name=l3 lab=VDD}

@@ -7,7 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from drivers import VARIANTS, replica_driver
-from run import HERE, SPICEINIT, WORK, models
+from run import HERE, ROOT, SPICEINIT, WORK, models
+
+sys.path.insert(0, str(ROOT / "benches"))
+from settle import time_constant  # noqa: E402
 
 
 def deck(template, variant, corner, kind):
@@ -22,20 +25,6 @@ def deck(template, variant, corner, kind):
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(out.stdout + out.stderr)
     return out.stdout
-
-
-def time_constant(means):
-    # periods until the per-period mean is within 1/e of its first step from the final value;
-    # no figure (inf) when the last five means still move by a twentieth of that step
-    final = sum(means[-5:]) / 5
-    start = abs(means[0] - final)
-    if max(means[-5:]) - min(means[-5:]) > start / 20:
-        return float("inf")
-    for k in range(1, len(means)):
-        now, before = abs(means[k] - final), abs(means[k - 1] - final)
-        if now < start / math.e:
-            return k - 1 + (before - start / math.e) / (before - now)
-    return float("inf")
 
 
 def main():

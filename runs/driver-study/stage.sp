@@ -46,6 +46,22 @@ meas tran gr when v(xdut.g)=$&vh rise=50
 meas tran gf when v(xdut.g)=$&vh fall=50
 let dd = (gf - gr) / period
 let duty_pct = 100 * (dd - floor(dd))
+let v10 = 0.1 * vsupply
+let v90 = 0.9 * vsupply
+meas tran a10 when v(xdut.g)=$&v10 rise=50
+meas tran a90 when v(xdut.g)=$&v90 rise=50
+meas tran b90 when v(xdut.g)=$&v90 fall=50
+meas tran b10 when v(xdut.g)=$&v10 fall=50
+meas tran gmin min v(xdut.g) from=$&t1 to=$&t2
+meas tran gmax max v(xdut.g) from=$&t1 to=$&t2
+let glow_mv = 1e3 * gmin
+let ghigh_mv = 1e3 * (vsupply - gmax)
+echo "glow_mv = $&glow_mv"
+echo "ghigh_mv = $&ghigh_mv"
+let trise_ps = 1e12 * (a90 - a10)
+let tfall_ps = 1e12 * (b10 - b90)
+echo "trise_ps = $&trise_ps"
+echo "tfall_ps = $&tfall_ps"
 let pout_dbm = 10 * log10(pout / 1e-3)
 let de_pct = 100 * pout / pstage
 let pae_pct = 100 * (pout - pin_w) / (pstage + pdriver)

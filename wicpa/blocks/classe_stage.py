@@ -7,7 +7,8 @@ from wicpa.xschem import Instance, Schematic, Symbol, netlist
 KIT = "sky130_fd_pr"
 NOTE = "Written by wicpa schematic from the sizing record (wicpa.blocks.classe_stage); do not edit"
 
-DRIVER_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("GC", "out"), ("VSS", "inout")]
+DRAFT_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("GC", "out"), ("VSS", "inout")]
+DRIVER_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("VSS", "inout")]
 STAGE_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("DRAIN", "inout"), ("OUT", "inout"),
                ("VSS", "inout")]
 
@@ -24,8 +25,8 @@ def res(p, m, body):
     return {"P": p, "M": m, "B": body}
 
 
-# driver: instance, pins
-DRIVER = [
+# the first-draft driver, which the stage uses until it is laid out with classe_driver: instance, pins
+DRAFT = [
     # enable and gated supply VDRV
     ("XE1", mos("ENB", "EN", "VDD", "VDD")),
     ("XE2", mos("ENB", "EN", "VSS", "VSS")),
@@ -63,6 +64,29 @@ DRIVER = [
     ("XCGC", cap("GC", "VSS")),
 ]
 
+# classe_driver: enable and gated supply VDRV, AC-coupled input biased from a replica of the first
+# inverter whose n-side is relatively stronger, so that N1 rests under the first trip point and G
+# (an even number of inversions on) rests low; four inverters; G pulled low with EN low
+DRIVER = [
+    ("XE1", mos("ENB", "EN", "VDD", "VDD")),
+    ("XE2", mos("ENB", "EN", "VSS", "VSS")),
+    ("XH", mos("VDRV", "ENB", "VDD", "VDD")),
+    ("XCV", mos("VSS", "VDRV", "VSS", "VSS")),
+    ("XCIN", cap("RFIN", "N1")),
+    ("XRB", res("NB", "N1", "VSS")),
+    ("XPB", mos("NB", "NB", "VDRV", "VDRV")),
+    ("XNB", mos("NB", "NB", "VSS", "VSS")),
+    ("XP1", mos("N2", "N1", "VDRV", "VDRV")),
+    ("XN1", mos("N2", "N1", "VSS", "VSS")),
+    ("XP2", mos("N3", "N2", "VDRV", "VDRV")),
+    ("XN2", mos("N3", "N2", "VSS", "VSS")),
+    ("XP3", mos("N4", "N3", "VDRV", "VDRV")),
+    ("XN3", mos("N4", "N3", "VSS", "VSS")),
+    ("XP4", mos("G", "N4", "VDRV", "VDRV")),
+    ("XN4", mos("G", "N4", "VSS", "VSS")),
+    ("XGD", mos("G", "ENB", "VSS", "VSS")),
+]
+
 STAGE = [
     ("XM1", mos("MID", "G", "VSS", "VSS")),
     ("XM2", mos("DRAIN", "GC", "MID", "VSS")),
@@ -94,12 +118,15 @@ def instances(table, devices: dict) -> list[Instance]:
 
 def schematics(record: dict, root: Path) -> dict[str, str]:
     devices = record["devices"]
-    driver = Schematic("classe_driver", DRIVER_PORTS, instances(DRIVER, devices), root=root, note=NOTE)
-    stage_instances = [Instance("XDRV", "xschem/classe_driver.sym",
+    draft = Schematic("classe_driver_draft", DRAFT_PORTS, instances(DRAFT, devices), root=root, note=NOTE)
+    driver = Schematic("classe_driver", DRIVER_PORTS, instances(DRIVER, record["driver"]), root=root, note=NOTE)
+    stage_instances = [Instance("XDRV", "xschem/classe_driver_draft.sym",
                                 {"RFIN": "RFIN", "EN": "EN", "VDD": "VDD", "G": "G", "GC": "GC", "VSS": "VSS"})]
     stage_instances += instances(STAGE, devices)
     stage = Schematic("classe_stage", STAGE_PORTS, stage_instances, root=root, note=NOTE)
     return {
+        "xschem/classe_driver_draft.sym": Symbol("classe_driver_draft", DRAFT_PORTS).text(),
+        "xschem/classe_driver_draft.sch": draft.text(),
         "xschem/classe_driver.sym": Symbol("classe_driver", DRIVER_PORTS).text(),
         "xschem/classe_driver.sch": driver.text(),
         "xschem/classe_stage.sym": Symbol("classe_stage", STAGE_PORTS).text(),
@@ -111,8 +138,8 @@ def write_schematics(record: dict, root: Path) -> list[Path]:
     root = Path(root)
     (root / "xschem").mkdir(parents=True, exist_ok=True)
     # the stage's schematic reads the driver's symbol, so that is written first
-    symbol = root / "xschem/classe_driver.sym"
-    symbol.write_text(Symbol("classe_driver", DRIVER_PORTS).text())
+    symbol = root / "xschem/classe_driver_draft.sym"
+    symbol.write_text(Symbol("classe_driver_draft", DRAFT_PORTS).text())
     written = []
     for relative, text in schematics(record, root).items():
         path = root / relative
@@ -121,6 +148,6 @@ def write_schematics(record: dict, root: Path) -> list[Path]:
     return written
 
 
-def write_netlist(root: Path, build: Path) -> Path:
-    return netlist(Path(root) / "xschem/classe_stage.sch", Path(build) / "netlist/classe_stage.spice",
-                   Path(build) / "xschem")
+def write_netlist(root: Path, build: Path, cell: str = "classe_stage") -> Path:
+    return netlist(Path(root) / f"xschem/{cell}.sch", Path(build) / f"netlist/{cell}.spice",
+                   Path(build) / "xschem" / cell)

@@ -6,6 +6,7 @@ from math import pi, sqrt
 from pathlib import Path
 
 from wicpa import tech
+from wicpa.sizing import driver
 from wicpa.sizing.errors import SizingError
 from wicpa.sizing.finite_feed import finite_feed, inductor_rs
 
@@ -186,6 +187,7 @@ def size(spec: StageSpec = StageSpec()) -> dict:
         "design_idc_a": DESIGN_IDC_A,
         "pin": {"dbm": spec.pin_dbm, "source_v": source_v},
         "devices": devices,
+        "driver": driver.devices(spec.thin_um),
     }
 
 

@@ -21,15 +21,20 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   ringed cells.
 - The sizing (`wicpa/sizing/`): Sokal's relations as the reference, the finite-feed network of
   the design, and the stage's sizing record (`wicpa size` writes `build/sizing/classe_stage.json`).
-- The stage and its driver as xschem schematics (`xschem/classe_stage.sch`,
-  `xschem/classe_driver.sch`), generated from the record by `make schematic` and netlisted by
-  xschem, with the benches `tran` and `rest`. `signoff/classe_stage.toml` holds every row of the
+- The stage as an xschem schematic (`xschem/classe_stage.sch`, with its first-draft driver
+  `xschem/classe_driver_draft.sch`), generated from the record by `make schematic` and netlisted
+  by xschem, with the benches `tran` and `rest`. `signoff/classe_stage.toml` holds every row of the
   specification on the schematic until the layout exists. The design and its figures are in
   `docs/design.md`; the stack's sizing against its extracted charge and wiring is in
   `runs/stack-study`.
 
-Everything else of the specification (the layouts of the stage
-and the driver, the bands and power-down benches, most faults and the views) is not built yet
+- The driver cell `classe_driver` (`xschem/classe_driver.sch`, layout from
+  `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and
+  benches `drive`, `driver_rest`, `driver_off` and `settle`. DRC, LVS and extraction pass, but its
+  run ends SIGNOFF FAIL on the power row (`docs/design.md`, Driver cell), so it is not yet in
+  `make signoff` or CI (row wicpa:todo:classe_driver).
+
+Everything else of the specification (the layout of the stage, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
 schematic at the 13 corners and in the 20 mismatch samples (`docs/design.md`); the rows stay
 open until the layout is built and extracted. With the extracted stack in place of the bare
@@ -66,7 +71,7 @@ clone, with an empty HOME) and prints `signoff/pending`.
     wicpa/cells.py        the primitive cells' parameters
     wicpa/schematic.py    their SPICE schematics, written apart from the layout path
     wicpa/sizing/         Sokal, finite feed, the stage's sizing record
-    wicpa/blocks/         classe_stage: the stage and driver schematics from the record
+    wicpa/blocks/         classe_stage: the schematics from the record; classe_driver: its layout
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
     benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), mim_cap, res_value, tran, rest

@@ -120,7 +120,11 @@ hundreds of periods at ss, 1.35 V, -40 C. With a decoupling capacitor of 1.5 pF,
 by 0.3 to 0.6 V each time the switch turned on. Both cost 2 to 3 dB at 1.35 V in draft runs that
 were not committed.
 
-## Driver
+## First-draft driver
+
+The stage's schematic still uses the first-draft driver (`xschem/classe_driver_draft.sch`),
+because its cascode gate pump is clocked by two of the driver's inner nodes. The driver cell of
+the next section replaces it when the stage is laid out (pending row wicpa:todo:classe_stage).
 
 The input is AC-coupled by 0.98 pF into a self-biased first inverter (lvt, 20/10 um), whose
 feedback resistor XRFB is 3.7 kohm. XROFF, 187 kohm from the first inverter's input to VSS,
@@ -154,6 +158,72 @@ x 2.44 GHz = 3.1 mW (hand calculation), and the two self-biased inverters draw 0
 class-A current at rest (bench `rest`, tt). The taper's four last stages scale with the switch's
 width (`taper` in `wicpa/sizing/stage.py`), so a narrower switch saves driver power, but in
 `runs/stack-study` it lost more output than it saved. PAE still meets its row on the schematic.
+
+## Driver cell
+
+`classe_driver` (ports RFIN, EN, VDD, G, VSS) is laid out and run as a cell of its own
+(`signoff/classe_driver.toml`). Its sizes are in `wicpa/sizing/driver.py` and come from
+`runs/driver-study`.
+
+| part | devices | role |
+|---|---|---|
+| XE1, XE2 | 2 x 1 um pfet, 2 x 0.5 um nfet | EN inverter, ENB |
+| XH | 120 x 5 um pfet, l 0.25 | header: VDRV from VDD while EN is high |
+| XCV | 40 x 5 um nfet, l 4 | VDRV decoupling, about 7 pF |
+| XCIN | cap_mim_m3_1, 10 x 10 um, 0.21 pF | RFIN to N1 |
+| XPB, XNB | 2 x 7 um lvt pfet (l 0.35), 2 x 5 um lvt nfet | replica of the first inverter, gate on drain (NB) |
+| XRB | res_high_po 0.35 x 0.7 um, 1.66 kohm | NB to N1 |
+| XP1, XN1 | 4 x 5 um lvt pfet (l 0.35), 2 x 5 um lvt nfet | first inverter, N1 to N2 |
+| XP2, XN2 | 6 x 5 um pfet, 4 x 3.75 um lvt nfet | N2 to N3 |
+| XP3, XN3 | 16 x 5 um pfet, 4 x 6.25 um lvt nfet | N3 to N4 |
+| XP4, XN4 | 40 x 5 um pfet, 12 x 5 um lvt nfet | N4 to G |
+| XGD | 2 x 1 um nfet | holds G low while EN is low |
+
+The first inverter is not self-biased. N1 is held at the trip point of a replica whose n-side is
+relatively stronger (14/10 um against the first inverter's 20/10 um, both low Vt), so it rests
+under the first inverter's own trip point. N2 then rests high, and after three more
+inversions G rests low. The offset is set by a width ratio of like devices, so it tracks process
+and temperature. The carrier at N1 (about 0.35 V amplitude at -3 dBm) swamps it under drive. The
+two last nfets are low Vt so that G still falls fast at ss, 1.35 V, -40 C. The header is 0.25 um
+long because a 0.15 um header of 400 um let 11 uA through at ff, 1.65 V, 125 C with EN low.
+
+The bias node N1 has no Miller-divided feedback resistor. Its time constant is the replica's
+small-signal resistance plus XRB against the coupling MIM and the first inverter's gate. At tt
+this is (1.66 kohm + 0.26 kohm) x (0.207 pF + 0.071 pF) = 0.53 ns, or 1.30 carrier periods
+(`runs/driver-settling/hand.py`, which takes the replica's resistance from an operating point
+and the rest from the kit's model cards). Bench `settle` fits the same node
+at 1.41 periods at tt on the schematic and 1.59 on the extracted cell. The coupling capacitor against the 50 ohm source is 10 ps, and VDRV's
+decoupling against the header settles within one period in the same bench.
+
+Floorplan: nine columns, each with an nfet array under a pfet array drawn upside down, so that
+their drain combs face each other across a 3.2 um routing channel. The n-row's taps sit on one
+VSS bar and the p-row's on a VDD bar (EN inverter, header) and a VDRV bar (the chain). Metal2
+strips join each inverter's drains, metal2 lines carry each output to the next gate rail, and
+ENB runs on metal3 to XGD. The input MIM and XRB sit under the VSS bar. Every internal net is
+labelled.
+
+Results of `signoff run signoff/classe_driver.toml` (extracted driver and pair, capacitance only;
+area 11,068 um2 for the driver's box): DRC, LVS and extraction pass, and the run ends SIGNOFF FAIL.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| rest_gate | at most 50 mV | 0.21 mV | ff, 1.65 V, 125 C |
+| rest_current | at most 10 uA | 0.092 uA | ff, 1.65 V, 125 C |
+| rest_gate_mc, rest_current_mc | as above, 20 samples | 0.00012 mV, 0.00071 uA | tt |
+| off_current | at most 2 uA at 125 C | 0.0041 uA | ff, 1.65 V, 125 C |
+| settling | at most 4 periods | 1.59 at tt; 40 (not settled) at ss, 1.35 V, 125 C | |
+| duty, rise, fall | 45 to 80 %, 150 ps, 80 ps | 46.5 to 74.5 %, 105 ps, 64 ps where G switches | no value at ss, 1.35 V |
+| drive_power | at most 4.76 mW at 1.35 V, 125 C | 6.31 mW at tt, 6.88 mW at ff | no value at ss |
+
+The extracted chain does not switch G at ss, 1.35 V (both temperatures): the third inverter's
+pfet no longer lifts N4 far enough for the last nfet, which the schematic still managed. At tt,
+1.35 V, -40 C G only falls to 0.51 V. On the schematic the same cell takes 5.19 mW at ss, 1.35 V,
+125 C against the 4.76 mW budget set by the design targets (architecture section 8), and the
+layout's wiring adds about 14 % (8.02 against 7.04 mW at tt). In the stage, the switch's gate
+alone takes 2.43 mW from an ideal square drive (`runs/driver-study`, variant IDEAL). Every chain
+tried that switched G at ss, 1.35 V, -40 C had a fan-out near 2 and took over 4.7 mW before
+layout; the attempts are in `runs/driver-study/attempts`. The crossings of process and
+resistor and capacitor extremes are in `runs/driver-crossings`.
 
 ## Results at the 13 corners
 

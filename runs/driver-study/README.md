@@ -58,6 +58,37 @@ ff corners. Earlier sweeps in scratch decks (not committed) left out the junctio
 robust; with the kit's areas, as xschem writes them, every variant slowed, so the committed
 scripts carry them.
 
+## Later variants
+
+`drivers.py` gained the families W, X, Y, Z (low-Vt nfets in the tail, "nlvt"), S (the last
+inverter's gates driven apart, "split") and R (for a narrower switch, with `THIN_FINGERS=64` in
+the environment). `run.py` also takes `CORNERS=a,b` (a subset), `GCV=...` (another cascode gate
+level), `PUMP_LOAD=1` (the first-draft pump's load on G) and the variant `IDEAL` (the switch's
+gate from an ideal 50 ps square, printing the power it draws, pgate_mw). Outputs kept:
+`output-z7.txt` (W4 and Z7 at the 13 corners), `output-ideal.txt`, `rest_settle-z7.txt`. The
+three attempts at the power budget are summed up in `attempts/`. Z7 became the driver cell
+after changes made in its own benches (`signoff/classe_driver.toml`): the third pfet from 12 to
+16 fingers, the last pfet from 34 to 40 and the last nfet from 10 to 12, for ss, 1.35 V, -40 C,
+and a 0.25 um header of 120 fingers against leakage (`docs/design.md`, Driver cell).
+
+## The cascode gate's pump without the driver's inner nodes
+
+The stage's doubler is clocked by G and by GB, the first-draft driver's second-last node. The
+driver cell has only G, so the pump needs its own clocks. These were tried in the stage's
+schematic on a scratch branch (`signoff sim signoff/classe_stage.toml tran --schematic
+--samples 0`; the branch and its runs are not committed):
+
+| clocks | GC at ss, 1.35 V, 125 C | stage at ss, 1.35 V, -40 C |
+|---|---|---|
+| CK and CKB buffered from G (three inverters) | 1.52 V | pump dead, 5.97 dBm |
+| G and one inverter, 0.4 pF pump capacitors | 1.73 V, still rising | G not pulled low, 4.07 dBm |
+| an own small chain from RFIN | 1.65 V | 1.55 dBm |
+| a rectifier from DRAIN with a small clamp | 1.28 V | 2.00 dBm |
+
+The first-draft pump reaches 2.12 V there. A stiff GC matters: with the gate fed through 1 Mohm
+and 3 pF from an ideal 2.12 V, Pout at ss, 1.35 V, 125 C fell from 10.5 to 9.8 dBm. The stage
+therefore keeps its first-draft driver until a pump clocked from G alone holds GC at every corner.
+
 ## Not done
 
 - Mismatch samples, the crossings of the issue (ss at -40 C, ff at 125 C and 1.35 V with the
