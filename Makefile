@@ -23,7 +23,8 @@ size: setup
 schematic: size
 	$(PYTHON) -m wicpa.cli schematic
 
-layout: setup
+# The driver's layout reads the sizing record.
+layout: size
 	$(PYTHON) -m wicpa.cli layout
 
 netlist: size
