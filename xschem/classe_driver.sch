@@ -37,22 +37,22 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RB W=0.35 L=0.7 model=res_high_
 C {devices/lab_pin.sym} 0 330 0 0 {name=l19 lab=N1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l20 lab=NB}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=PB W=7 L=0.35 nf=1 mult=2 ad=1.015 pd=7.29 as=1.015 ps=7.29 nrd=0.0414285714286 nrs=0.0414285714286 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=PB W=10.5 L=0.35 nf=1 mult=2 ad=1.5225 pd=10.79 as=1.5225 ps=10.79 nrd=0.027619047619 nrs=0.027619047619 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l23 lab=NB}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l24 lab=VDRV}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l25 lab=VDRV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=NB W=5 L=0.15 nf=1 mult=2 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=NB W=7.5 L=0.15 nf=1 mult=2 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 nrd=0.0386666666667 nrs=0.0386666666667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 lab=NB}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=P1 W=5 L=0.35 nf=1 mult=4 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=P1 W=5 L=0.35 nf=1 mult=6 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l30 lab=N2}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l31 lab=N1}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l32 lab=VDRV}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l33 lab=VDRV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=N1 W=5 L=0.15 nf=1 mult=2 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=N1 W=7.5 L=0.15 nf=1 mult=2 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 nrd=0.0386666666667 nrs=0.0386666666667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l34 lab=N2}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l35 lab=N1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l36 lab=VSS}

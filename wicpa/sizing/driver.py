@@ -12,11 +12,11 @@ ARRAYS = {
     "XH": ("pfet_01v8", 5.0, 120, 0.25),
     "XCV": ("nfet_01v8", 5.0, 40, 4.0),
     # replica of the first inverter, relatively stronger n-side: N1 rests under its trip point
-    "XPB": ("pfet_01v8_lvt", 7.0, 2, 0.35),
-    "XNB": ("nfet_01v8_lvt", 5.0, 2, 0.15),
+    "XPB": ("pfet_01v8_lvt", 10.5, 2, 0.35),
+    "XNB": ("nfet_01v8_lvt", 7.5, 2, 0.15),
     # chain
-    "XP1": ("pfet_01v8_lvt", 5.0, 4, 0.35),
-    "XN1": ("nfet_01v8_lvt", 5.0, 2, 0.15),
+    "XP1": ("pfet_01v8_lvt", 5.0, 6, 0.35),
+    "XN1": ("nfet_01v8_lvt", 7.5, 2, 0.15),
     "XP2": ("pfet_01v8", 5.0, 6, 0.15),
     "XN2": ("nfet_01v8_lvt", 3.75, 4, 0.15),
     "XP3": ("pfet_01v8", 5.0, 16, 0.15),

@@ -171,16 +171,16 @@ width (`taper` in `wicpa/sizing/stage.py`), so a narrower switch saves driver po
 | XH | 120 x 5 um pfet, l 0.25 | header: VDRV from VDD while EN is high |
 | XCV | 40 x 5 um nfet, l 4 | VDRV decoupling, about 7 pF |
 | XCIN | cap_mim_m3_1, 10 x 10 um, 0.21 pF | RFIN to N1 |
-| XPB, XNB | 2 x 7 um lvt pfet (l 0.35), 2 x 5 um lvt nfet | replica of the first inverter, gate on drain (NB) |
+| XPB, XNB | 2 x 10.5 um lvt pfet (l 0.35), 2 x 7.5 um lvt nfet | replica of the first inverter, gate on drain (NB) |
 | XRB | res_high_po 0.35 x 0.7 um, 1.66 kohm | NB to N1 |
-| XP1, XN1 | 4 x 5 um lvt pfet (l 0.35), 2 x 5 um lvt nfet | first inverter, N1 to N2 |
+| XP1, XN1 | 6 x 5 um lvt pfet (l 0.35), 2 x 7.5 um lvt nfet | first inverter, N1 to N2 |
 | XP2, XN2 | 6 x 5 um pfet, 4 x 3.75 um lvt nfet | N2 to N3 |
 | XP3, XN3 | 16 x 5 um pfet, 4 x 6.25 um lvt nfet | N3 to N4 |
 | XP4, XN4 | 40 x 5 um pfet, 12 x 5 um lvt nfet | N4 to G |
 | XGD | 2 x 1 um nfet | holds G low while EN is low |
 
 The first inverter is not self-biased. N1 is held at the trip point of a replica whose n-side is
-relatively stronger (14/10 um against the first inverter's 20/10 um, both low Vt), so it rests
+relatively stronger (21/15 um against the first inverter's 30/15 um, both low Vt), so it rests
 under the first inverter's own trip point. N2 then rests high, and after three more
 inversions G rests low. The offset is set by a width ratio of like devices, so it tracks process
 and temperature. The carrier at N1 (about 0.35 V amplitude at -3 dBm) swamps it under drive. The
@@ -189,10 +189,10 @@ long because a 0.15 um header of 400 um let 11 uA through at ff, 1.65 V, 125 C w
 
 The bias node N1 has no Miller-divided feedback resistor. Its time constant is the replica's
 small-signal resistance plus XRB against the coupling MIM and the first inverter's gate. At tt
-this is (1.66 kohm + 0.26 kohm) x (0.207 pF + 0.071 pF) = 0.53 ns, or 1.30 carrier periods
+this is (1.66 kohm + 0.16 kohm) x (0.207 pF + 0.106 pF) = 0.57 ns, or 1.39 carrier periods
 (`runs/driver-settling/hand.py`, which takes the replica's resistance from an operating point
-and the rest from the kit's model cards). Bench `settle` fits the same node
-at 1.41 periods at tt on the schematic and 1.59 on the extracted cell. The coupling capacitor against the 50 ohm source is 10 ps, and VDRV's
+and the rest from the kit's model cards). Bench `settle` fits the same node at 1.55 periods at
+tt on the schematic and 1.74 on the extracted cell. The coupling capacitor against the 50 ohm source is 10 ps, and VDRV's
 decoupling against the header settles within one period in the same bench.
 
 Floorplan: nine columns, each with an nfet array under a pfet array drawn upside down, so that
@@ -203,7 +203,7 @@ ENB runs on metal3 to XGD. The input MIM and XRB sit under the VSS bar. Every in
 labelled.
 
 Results of `signoff run signoff/classe_driver.toml` (extracted driver and pair, capacitance only;
-area 11,068 um2 for the driver's box): DRC, LVS and extraction pass, and the run ends SIGNOFF FAIL.
+12,530 um2 for the driver's box): DRC, LVS and extraction pass, and the run ends SIGNOFF FAIL.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -211,19 +211,23 @@ area 11,068 um2 for the driver's box): DRC, LVS and extraction pass, and the run
 | rest_current | at most 10 uA | 0.092 uA | ff, 1.65 V, 125 C |
 | rest_gate_mc, rest_current_mc | as above, 20 samples | 0.00012 mV, 0.00071 uA | tt |
 | off_current | at most 2 uA at 125 C | 0.0041 uA | ff, 1.65 V, 125 C |
-| settling | at most 4 periods | 1.59 at tt; 40 (not settled) at ss, 1.35 V, 125 C | |
-| duty, rise, fall | 45 to 80 %, 150 ps, 80 ps | 46.5 to 74.5 %, 105 ps, 64 ps where G switches | no value at ss, 1.35 V |
-| drive_power | at most 4.76 mW at 1.35 V, 125 C | 6.31 mW at tt, 6.88 mW at ff | no value at ss |
+| settling | at most 4 periods | 1.32 to 3.23; 4.40 missed | ss, 1.35 V, -40 C |
+| duty | 45 to 80 % | 44.5 to 69.6 %; no value | ff, 1.65 V, 125 C; ss, 1.35 V, -40 C |
+| rise, fall | at most 150 and 80 ps | 85 and 65 ps; no value | ss, 1.35 V, -40 C |
+| drive_power | at most 4.76 mW at 1.35 V, 125 C | 5.43 (ss), 6.57 (tt), 7.19 mW (ff) | |
 
-The extracted chain does not switch G at ss, 1.35 V (both temperatures): the third inverter's
-pfet no longer lifts N4 far enough for the last nfet, which the schematic still managed. At tt,
-1.35 V, -40 C G only falls to 0.51 V. On the schematic the same cell takes 5.19 mW at ss, 1.35 V,
-125 C against the 4.76 mW budget set by the design targets (architecture section 8), and the
-layout's wiring adds about 14 % (8.02 against 7.04 mW at tt). In the stage, the switch's gate
-alone takes 2.43 mW from an ideal square drive (`runs/driver-study`, variant IDEAL). Every chain
-tried that switched G at ss, 1.35 V, -40 C had a fan-out near 2 and took over 4.7 mW before
-layout; the attempts are in `runs/driver-study/attempts`. The crossings of process and
-resistor and capacitor extremes are in `runs/driver-crossings`.
+At ss, 1.35 V, -40 C the extracted chain does not switch G, and at ss, 1.35 V, 125 C G only
+falls to 0.28 V. The schematic switches at both. Removing the extraction's 39 coupling
+capacitors from the netlist brought the chain back at ss, 1.35 V, 125 C, and the capacitors on
+N2 alone (about 16 fF) made most of the difference: the first inverter's low-Vt pfet, 0.35 um
+long, has little drive to spare there. Making the first inverter and its replica 1.5 times wider
+brought back every corner but ss, 1.35 V, -40 C. The power budget of 4.76 mW at 1.35 V and 125 C
+(set by the design targets, architecture section 8) is not met: 5.43 mW at ss, and the layout's
+wiring adds about 14 % to the schematic's figures. In the stage, the switch's gate alone takes
+2.43 mW from an ideal square drive (`runs/driver-study`, variant IDEAL). Every chain tried that
+switched G at ss, 1.35 V, -40 C had a fan-out near 2 and took over 4.7 mW before layout; the
+attempts are in `runs/driver-study/attempts`. The crossings of process and resistor and
+capacitor extremes are in `runs/driver-crossings`.
 
 ## Results at the 13 corners
 

@@ -22,7 +22,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | held on the driver cell, outside CI: its supply is gated by the header XH (0.25 um long, against leakage) and bench `driver_off` measures 0.0041 uA at most at the 125 C corners, row off_current at most 2 uA (`signoff run signoff/classe_driver.toml`); the stage's own bench off is step 8 |
 | S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the stage's schematic (bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples, `signoff run signoff/classe_stage.toml`) and on the extracted driver cell, outside CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.21 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage (worst 3.23 V, `signoff run signoff/classe_stage.toml`). The 5 V figure is the kit's: the SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model Information, gives 0 to 5.0 V across the capacitor (`runs/mim-cap`). The drawn series stack is the cell mim_s2_21p435 (bench mim_cap); the stage's layout is step 6 |
-| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `settle` fits the bias node's time constant (row settling, at most 4 periods), 1.41 periods at tt on the schematic and 1.59 extracted, against 1.30 by hand (`runs/driver-settling`), but on the extracted cell the chain does not switch at ss, 1.35 V, so the row is missed there (row wicpa:todo:classe_driver); the stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
+| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `settle` fits the bias node's time constant (row settling, at most 4 periods), 1.55 periods at tt on the schematic and 1.74 extracted, against 1.39 by hand (`runs/driver-settling`), but on the extracted cell the chain does not switch at ss, 1.35 V, -40 C, and the row is missed there (4.40 periods) (row wicpa:todo:classe_driver); the stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
 
 ## The second review's cases, as they hold for the plan
 
@@ -56,7 +56,7 @@ commands and every figure are in `runs/review2/README.md`.
 |---|---|---|
 | C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | held as far as it can be: the extracted pair's charge and wiring are measured (`runs/pair-charge`), the sizing subtracts both and refuses a stack over the shunt C, and the stack was resized to 400 / 760 um (`runs/stack-study`). No MIM large enough for open_shunt_cap to fail vds_cascode leaves the power rows in reach (bare devices: about 40 % of the shunt C; with the wiring none of the sizes run), so the layout's MIM is at most the 0.044 pF left, and the fault stays listed (row wicpa:todo:fault_open_shunt_cap). The wiring's cost: with the extracted pair the stage misses pout and pae (row wicpa:todo:stack_extracted) |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss | held: the ladder sets only the middle node's DC, and the stack's own capacitors hold its AC split, so the node is exempt from the four-period rule; its time constant is the ladder's 1.29 Mohm times one unit, 1.2 us for C0 (hand calculation, `runs/mim-cap`). The cell mim_s2_21p435 holds the middle node at VDD / 2 within 3 % at the three primitive corners (row mid_mim_s2_21p435, `signoff run signoff/primitives.toml`). The long run of the middle nodes in the stage waits for the stage's layout |
-| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: row drive_power of the driver cell (at most 4.76 mW at 1.35 V, 125 C): 5.19 mW on the schematic at ss; the stage's first-draft driver takes 0.47 of the stage's DC power. Three attempts are in `runs/driver-study/attempts`; rows wicpa:todo:classe_driver and wicpa:todo:design_targets |
+| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met: row drive_power of the driver cell (at most 4.76 mW at 1.35 V, 125 C): 5.43 mW extracted at ss (5.38 on the schematic); the stage's first-draft driver takes 0.47 of the stage's DC power. Three attempts are in `runs/driver-study/attempts`; rows wicpa:todo:classe_driver and wicpa:todo:design_targets |
 | C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.23 V at every corner (`signoff run signoff/classe_stage.toml`); `MimArray` draws such stacks (cell mim_s2_21p435) |
 | C5 | a 0.5 mA rest limit could not show that G rests low | held on the stage's schematic (locked rows rest_current at 10 uA and rest_gate at 50 mV, 13 corners and 20 samples) and by the same limits on the extracted driver cell, outside CI (`signoff run signoff/classe_driver.toml`) |
 

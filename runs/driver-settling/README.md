@@ -9,14 +9,14 @@ operating point (a copy fed 1 uA more). Output (`output.txt`):
 | part | value |
 |---|---|
 | XRB | 1659.8 ohm |
-| replica | 256.5 ohm |
+| replica | 160.7 ohm |
 | XCIN | 0.2066 pF |
-| first inverter's gate | 0.0707 pF |
-| time constant | 0.531 ns, 1.30 carrier periods |
+| first inverter's gate | 0.1061 pF |
+| time constant | 0.569 ns, 1.39 carrier periods |
 
-Bench `settle` (benches/settle.sp with benches/settle.py) reads 1.41 periods for N1 at tt on the
+Bench `settle` (benches/settle.sp with benches/settle.py) reads 1.55 periods for N1 at tt on the
 schematic (`signoff sim signoff/classe_driver.toml settle --schematic --samples 0 --corner tt`),
-8 % above the hand figure, and 1.59 periods on the extracted cell (`signoff run
+11 % above the hand figure, and 1.74 periods on the extracted cell (`signoff run
 signoff/classe_driver.toml`). The hand figure leaves out the wiring and the junctions at N1 and NB, and the
 bench's fit reads long below a few periods (`tests/test_settle.py`). The two agree well enough
 to catch a factor of 2 or a node that is not the one meant.

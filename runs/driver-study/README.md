@@ -69,7 +69,8 @@ gate from an ideal 50 ps square, printing the power it draws, pgate_mw). Outputs
 three attempts at the power budget are summed up in `attempts/`. Z7 became the driver cell
 after changes made in its own benches (`signoff/classe_driver.toml`): the third pfet from 12 to
 16 fingers, the last pfet from 34 to 40 and the last nfet from 10 to 12, for ss, 1.35 V, -40 C,
-and a 0.25 um header of 120 fingers against leakage (`docs/design.md`, Driver cell).
+a 0.25 um header of 120 fingers against leakage, and the first inverter and its replica made
+1.5 times wider once the extracted chain stopped at ss, 1.35 V (`docs/design.md`, Driver cell).
 
 ## The cascode gate's pump without the driver's inner nodes
 
