@@ -46,7 +46,7 @@ def test_hand_count_of_the_gates():
     expected = {}
     for model, _, nf, _ in arrays.values():
         expected[types[model]] = expected.get(types[model], 0) + nf
-    # by hand from the record: nfet 2 + 40 + 2 = 44, nfetlvt 2 + 2 + 4 + 4 + 12 = 24,
+    # worked out from the record: nfet 2 + 40 + 2 = 44, nfetlvt 2 + 2 + 4 + 4 + 12 = 24,
     # pfet 2 + 120 + 6 + 16 + 40 = 184, pfetlvt 2 + 6 = 8
     assert expected == {"nfet": 44, "nfetlvt": 24, "pfet": 184, "pfetlvt": 8}
     for gate, count in expected.items():

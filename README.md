@@ -11,7 +11,7 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 ## What is built today
 
 - The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing`,
-  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in seventeen signed-off cells: eight switch
+  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in seventeen signed-off cells: nine switch
   arrays (one with its combs strapped to metal3; two pfet_01v8 and two low-Vt arrays), two cascode pairs, 40 um / 80 um and the
   stage's 400 um / 760 um, the same two pairs in a p-tap ring and a deep n-well ring, two MIM
   cells, an array and a two-unit series stack with its resistor ladder, and two res_high_po
@@ -31,8 +31,9 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 - The driver cell `classe_driver` (`xschem/classe_driver.sch`, layout from
   `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and
   benches `drive`, `driver_rest`, `driver_off` and `settle`. DRC, LVS and extraction pass, but its
-  run ends SIGNOFF FAIL on the power row (`docs/design.md`, Driver cell), so it is not yet in
-  `make signoff` or CI (row wicpa:todo:classe_driver).
+  run ends SIGNOFF FAIL: the power row is not met, and at ss, 1.35 V, -40 C the extracted chain does
+  not switch (`docs/design.md`, Driver cell). It is not yet in `make signoff` or CI (row
+  wicpa:todo:classe_driver).
 
 Everything else of the specification (the layout of the stage, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the

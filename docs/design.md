@@ -183,9 +183,9 @@ The first inverter is not self-biased. N1 is held at the trip point of a replica
 relatively stronger (21/15 um against the first inverter's 30/15 um, both low Vt), so it rests
 under the first inverter's own trip point. N2 then rests high, and after three more
 inversions G rests low. The offset is set by a width ratio of like devices, so it tracks process
-and temperature. The carrier at N1 (about 0.35 V amplitude at -3 dBm) swamps it under drive. The
-two last nfets are low Vt so that G still falls fast at ss, 1.35 V, -40 C. The header is 0.25 um
-long because a 0.15 um header of 400 um let 11 uA through at ff, 1.65 V, 125 C with EN low.
+and temperature. The carrier at N1 (about 0.35 V amplitude at -3 dBm) swamps it under drive. The nfets after the first inverter are low Vt as well, for the falling edges at 1.35 V and -40 C. The header is 0.25 um
+long because a 0.15 um header of 400 um let 11 uA through at ff, 1.65 V, 125 C with EN low
+(`signoff sim signoff/classe_driver.toml driver_off --schematic`, that earlier size).
 
 The bias node N1 has no Miller-divided feedback resistor. Its time constant is the replica's
 small-signal resistance plus XRB against the coupling MIM and the first inverter's gate. At tt
@@ -311,5 +311,6 @@ No layout of the stage, so no DRC, LVS or extraction of it; the layout rows stay
 stack alone was extracted and run in the stage at three corners (`runs/stack-study`); the
 extracted stage at every corner takes about 25 minutes a batch of three and is not part of CI.
 The benches band and off (stretch rows flatness and leakage) are not written. The thin-only
-halving case and the driver's configuration with its own rows are not built. The tuning runs that chose the feed, x0 and
+halving case is not built. The driver cell's configuration runs outside CI and ends SIGNOFF FAIL
+(Driver cell, above). The tuning runs that chose the feed, x0 and
 the first draft's driver taper were run in scratch copies and are not committed.

@@ -1,4 +1,4 @@
-# Driver bias settling, by hand
+# Driver bias settling from its parts
 
 The driver's bias node N1 is fed from the replica's node NB through XRB, against the input MIM
 and the first inverter's gate. `hand.py` works out its time constant at tt, 1.5 V, 27 C: XRB from

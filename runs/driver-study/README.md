@@ -90,14 +90,12 @@ The first-draft pump reaches 2.12 V there. A stiff GC matters: with the gate fed
 and 3 pF from an ideal 2.12 V, Pout at ss, 1.35 V, 125 C fell from 10.5 to 9.8 dBm. The stage
 therefore keeps its first-draft driver until a pump clocked from G alone holds GC at every corner.
 
-## Not done
+## Not done here
 
-- Mismatch samples, the crossings of the issue (ss at -40 C, ff at 125 C and 1.35 V with the
-  resistors and capacitors at the opposite extreme), and the cascode gate's pump clocked
-  without the committed driver's internal node GB.
-- A hand calculation of the bias node's time constant to hold the figure against.
-- The driver's layout and its configuration. The primitives it needs (pfet and low-Vt
-  SwitchArrays, PolyResistor) are signed off in `signoff/primitives.toml`.
+Mismatch samples of the variants were not run in this harness. The chosen cell's mismatch, its
+crossings (`runs/driver-crossings`), its settling against a hand calculation
+(`runs/driver-settling`) and its layout and configuration (`signoff/classe_driver.toml`) came
+later. A pump clocked without the first-draft driver's inner node GB was not found (above).
 
 A next attempt should set the offset at N1 so that the first inverter's gain alone drives N2
 past the second inverter's trip point at every corner, with the second inverter low Vt as
