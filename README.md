@@ -32,8 +32,9 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and
   benches `drive`, `driver_rest`, `driver_off` and `settle`. DRC, LVS and extraction pass, but its
   run ends SIGNOFF FAIL: the power row is not met, and at ss, 1.35 V, -40 C the extracted chain does
-  not switch (`docs/design.md`, Driver cell). It is not yet in `make signoff` or CI (row
-  wicpa:todo:classe_driver).
+  not switch (`docs/design.md`, Driver cell). The power row is recorded as out of reach for an
+  inverter chain into the stage's 400 um switch (`runs/driver-power`). It is not in `make signoff`
+  or CI (row wicpa:todo:classe_driver).
 
 Everything else of the specification (the layout of the stage, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the

@@ -229,6 +229,20 @@ switched G at ss, 1.35 V, -40 C had a fan-out near 2 and took over 4.7 mW before
 attempts are in `runs/driver-study/attempts`. The crossings of process and resistor and
 capacitor extremes are in `runs/driver-crossings`.
 
+We now hold the power row to be out of reach for any inverter chain into the 400 um switch
+(`runs/driver-power`, attempt 4). The switch's gate takes 2.85 mW at ff, 1.35 V, 125 C from an
+ideal square (2.73 mW by hand from the model card), which is 59 % of the budget. G must also come
+within about 60 mV of VDD at 1.35 V, 125 C, because an ideal drive 150 mV short already costs
+the stage 0.4 to 0.8 dB. A search of four- and three-inverter chains driven from an ideal 30 ps
+square, with no replica, input stage or wiring, found nothing under about 4.6 mW at ff, 1.35 V,
+125 C that still meets duty, edges and G's level at ss, 1.35 V, -40 C and 125 C. The cold corner
+limits the fan-out to about 2.5 a stage, and the hot one sizes the last stage. The replica, the
+input stage and the wiring add at least 0.5 mW more. The row therefore carries the four attempts
+as `out_of_reach` and stays unmet, with 7.19 mW at ff as its worst figure. Because the locked
+pending list has no row for the driver, its run ends SIGNOFF FAIL and stays out of CI. What
+would move the budget lies in the stage (a narrower thin switch) or in a gate drive that returns
+its charge, which was not tried.
+
 ## Results at the 13 corners
 
 `signoff run signoff/classe_stage.toml` runs the benches `tran` (125 settling and 40 measured
