@@ -13,7 +13,7 @@ from pathlib import Path
 
 from wicpa import magic, schematic
 from wicpa.primitives.cascode import CascodePair
-from wicpa.primitives.switch import SizeError
+from wicpa.primitives.errors import SizeError
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent

@@ -1,5 +1,6 @@
 """Layout primitives: each a class with validated parameters that draws its own layers as Magic Tcl."""
-from wicpa.primitives.switch import SizeError, SwitchArray
+from wicpa.primitives.errors import SizeError
+from wicpa.primitives.switch import SwitchArray
 from wicpa.primitives.strap import PowerStrap
 from wicpa.primitives.cascode import CascodePair
 from wicpa.primitives.mim import MimArray

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from wicpa import tech
 from wicpa.primitives.rings import TAP_RING_W, DnwRing, PtapRing, grown
 from wicpa.primitives.strap import PowerStrap
-from wicpa.primitives.switch import SizeError, SwitchArray
+from wicpa.primitives.errors import SizeError
+from wicpa.primitives.switch import SwitchArray
 from wicpa.tcl import Cell
 
 THIN = "nfet_01v8"

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from wicpa import tech
-from wicpa.primitives.switch import SizeError
+from wicpa.primitives.errors import SizeError
 from wicpa.tcl import Cell
 
 V3 = tech.VIAS["metal3"]

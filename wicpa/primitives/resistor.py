@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from wicpa import tech
 from wicpa.primitives.mim import XPO_L_MARKER
-from wicpa.primitives.switch import SizeError
+from wicpa.primitives.errors import SizeError
 from wicpa.tcl import Cell
 
 PAD_H = tech.MCON + 2 * tech.M1_ENC_MCON_1D        # port pad beyond a head: one mcon row

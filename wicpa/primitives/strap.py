@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from wicpa import tech
-from wicpa.primitives.switch import SizeError
+from wicpa.primitives.errors import SizeError
 
 
 def _cuts(span: int, via: dict) -> int:

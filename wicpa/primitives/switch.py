@@ -3,11 +3,9 @@
 from dataclasses import dataclass
 
 from wicpa import tech
+from wicpa.primitives.errors import SizeError
+from wicpa.primitives.strap import PowerStrap
 from wicpa.tcl import Cell
-
-
-class SizeError(ValueError):
-    pass
 
 
 def _grown(box, by: int):
@@ -123,7 +121,6 @@ class SwitchArray:
 
     def strap(self, width_nm: int | None = None):
         """The comb strap, over the drain comb's length (the shorter comb)."""
-        from wicpa.primitives.strap import PowerStrap
         length = self.contact_x(self.nf - 1)[1] - self.contact_x(1)[0] + 2 * tech.M1_ENC_MCON
         return PowerStrap(self.peak_ma, tuple(self.strap_layers), length_um=length / 1000,
                           width_um=None if width_nm is None else width_nm / 1000, limit="rms")

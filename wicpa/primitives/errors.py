@@ -1,0 +1,5 @@
+"""A size that a primitive refuses."""
+
+
+class SizeError(ValueError):
+    pass
