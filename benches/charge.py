@@ -84,21 +84,27 @@ def figures(folder: Path) -> list[tuple[str, float]]:
 
     # pairs and their bare devices
     pairs = sorted(name for name in cdrain if name.startswith("cas_"))
-    for name in cdrain:
-        if name.startswith("bare_") and "cas_" + name.removeprefix("bare_") not in cdrain:
-            errors.append(f"charge_{name}.txt has no pair (charge_cas_{name.removeprefix('bare_')}.txt)")
+    # a pair is cas_<switch um>_<cascode um>, or a redrawn one with a suffix; its bare devices
+    # are bare_<switch um>_<cascode um>
+    bare_of = {}
     for pair in pairs:
-        if "bare_" + pair.removeprefix("cas_") not in cdrain:
-            errors.append(f"charge_{pair}.txt has no bare devices (charge_bare_{pair.removeprefix('cas_')}.txt)")
-        if not re.fullmatch(r"cas_\d+_\d+", pair):
+        sizes = re.fullmatch(r"cas_(\d+)_(\d+)(_[a-z]+)?", pair)
+        if not sizes:
             errors.append(f"charge_{pair}.txt: no cascode width in the name (cas_<switch um>_<cascode um>)")
+            continue
+        bare_of[pair] = f"bare_{sizes.group(1)}_{sizes.group(2)}"
+        if bare_of[pair] not in cdrain:
+            errors.append(f"charge_{pair}.txt has no bare devices (charge_{bare_of[pair]}.txt)")
+    for name in cdrain:
+        if name.startswith("bare_") and name not in bare_of.values():
+            errors.append(f"charge_{name}.txt has no pair (charge_cas_{name.removeprefix('bare_')}.txt)")
     if errors:
         raise WaveformError("\n".join(errors))
 
     out = [(f"cdrain_{name}_pf", value) for name, value in sorted(cdrain.items())]
     for pair in pairs:
         cascode_um = int(pair.split("_")[2])
-        out.append((f"cwiring_{pair}_pf", cdrain[pair] - cdrain["bare_" + pair.removeprefix("cas_")]))
+        out.append((f"cwiring_{pair}_pf", cdrain[pair] - cdrain[bare_of[pair]]))
         out.append((f"cdrain_{pair}_per_um_ff", cdrain[pair] * 1e3 / cascode_um))
     return out
 

@@ -7,8 +7,10 @@ Vgc gc 0 {vgc}
 * pairs
 Xcas_40_80 d_cas_40_80 0 gc 0 0 cas_40_80
 Xcas_400_760 d_cas_400_760 0 gc 0 0 cas_400_760
+Xcas_400_760_gl d_cas_400_760_gl 0 gc 0 0 cas_400_760_gl
 Vcas_40_80 d_cas_40_80 0 pwl(0 0 1n {vtop})
 Vcas_400_760 d_cas_400_760 0 pwl(0 0 1n {vtop})
+Vcas_400_760_gl d_cas_400_760_gl 0 pwl(0 0 1n {vtop})
 
 * bare devices
 XMa1 mid_40_80 0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 m=8
@@ -27,6 +29,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata charge_cas_40_80.txt i(Vcas_40_80) v(d_cas_40_80)
 wrdata charge_cas_400_760.txt i(Vcas_400_760) v(d_cas_400_760)
+wrdata charge_cas_400_760_gl.txt i(Vcas_400_760_gl) v(d_cas_400_760_gl)
 wrdata charge_bare_40_80.txt i(Vbare_40_80) v(d_bare_40_80)
 wrdata charge_bare_400_760.txt i(Vbare_400_760) v(d_bare_400_760)
 .endc

@@ -41,6 +41,9 @@ R1 D S 25
 .subckt cas_400_760 D G GC S B
 R1 D S 1.5
 .ends
+.subckt cas_400_760_gl D G GC S B
+R1 D S 2.5
+.ends
 """
 
 
@@ -63,6 +66,9 @@ def test_stack_ron_of_known_resistances(tmp_path):
     assert abs(fig["ron_cas_40_80_wiring_pct"] - 33.333) < 1e-2      # 25 / 18.75 - 1
     assert abs(fig["ron_cas_400_760_ohm"] - 1.5) < 1e-4
     assert abs(fig["ron_cas_400_760_wiring_pct"] + 21.379) < 1e-2    # 1.5 / 1.90789 - 1, below its reference
+    # the redrawn pair against the same reference
+    assert abs(fig["ron_cas_400_760_gl_ohm"] - 2.5) < 1e-4
+    assert abs(fig["ron_cas_400_760_gl_wiring_pct"] - 31.034) < 1e-2  # 2.5 / 1.90789 - 1
 
 
 def test_missing_cell_prints_no_figure(tmp_path):

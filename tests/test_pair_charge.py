@@ -57,6 +57,9 @@ C1 D GC 0.1p
 C1 D S 0.6p
 C2 D B 0.4p
 .ends
+.subckt cas_400_760_gl D G GC S B
+C1 D S 0.9p
+.ends
 """
 
 
@@ -74,6 +77,19 @@ def test_deck_on_linear_capacitors(tmp_path):
     assert fig["cwiring_cas_400_760_pf"] == pytest.approx(0.24, rel=1e-2)        # 1.0 - 0.76
     assert fig["cdrain_cas_40_80_per_um_ff"] == pytest.approx(1.25, rel=1e-3)    # 100 fF / 80 um
     assert fig["cdrain_cas_400_760_per_um_ff"] == pytest.approx(1.315789, rel=1e-3)  # 1000 fF / 760 um
+    # the redrawn pair is held to the same bare devices
+    assert fig["cdrain_cas_400_760_gl_pf"] == pytest.approx(0.9, rel=1e-3)
+    assert fig["cwiring_cas_400_760_gl_pf"] == pytest.approx(0.14, rel=1e-2)     # 0.9 - 0.76
+
+
+def test_a_redrawn_pair_shares_its_bare_devices(tmp_path):
+    ramp_file(tmp_path, "cas_10_20", 2.0)
+    ramp_file(tmp_path, "cas_10_20_gs", 1.8)
+    ramp_file(tmp_path, "bare_10_20", 1.5)
+    code, fig, said = charge(tmp_path)
+    assert code == 0, said
+    assert fig["cwiring_cas_10_20_gs_pf"] == pytest.approx(0.3, rel=1e-6)        # 1.8 - 1.5
+    assert fig["cwiring_cas_10_20_pf"] == pytest.approx(0.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("fault, cause", [
@@ -85,6 +101,8 @@ def test_deck_on_linear_capacitors(tmp_path):
     ("time goes back", "time does not increase"),
     ("no voltage column", "ramp's top"),
     ("current of the wrong sign", "not positive"),
+    ("pair name without sizes", "no cascode width"),
+    ("bare devices of no pair", "has no pair"),
 ])
 def test_bad_input_fails(tmp_path, fault, cause):
     folder = tmp_path
@@ -105,6 +123,13 @@ def test_bad_input_fails(tmp_path, fault, cause):
         path.write_text("\n".join(" ".join(line.split()[:2]) for line in path.read_text().splitlines()) + "\n")
     elif fault == "current of the wrong sign":
         ramp_file(folder, "bare_10_20", 1.5, sign=1)
+    elif fault == "pair name without sizes":
+        ramp_file(folder, "cas_10_20_G2", 2.0)
+        ramp_file(folder, "bare_10_20", 1.5)
+    elif fault == "bare devices of no pair":
+        ramp_file(folder, "cas_10_20", 2.0)
+        ramp_file(folder, "bare_10_20", 1.5)
+        ramp_file(folder, "bare_30_40", 1.5)
     code, fig, said = charge(folder)
     assert code != 0
     assert fig == {}

@@ -18,6 +18,11 @@ PRIMITIVE_CELLS = {
                                   "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"]}),
     "cas_400_760": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,
                                     "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"]}),
+    # the stage-size pair redrawn where the loss budget points (runs/loss-budget, runs/pair-redraw):
+    # metal2 over the switch's gate straps too
+    "cas_400_760_gl": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,
+                                       "peak_ma": 110.0, "strap_layers": ["metal1", "metal2", "metal3"],
+                                       "switch_gate_lines": True}),
     "cas_40_80_ring": ("CascodePair", {"thin_um": 40.0, "thick_um": 80.0, "subarrays": 2, "finger_um": 5.0,
                                        "peak_ma": 10.0, "strap_layers": ["metal1", "metal2"], "rings": True}),
     "cas_400_760_ring": ("CascodePair", {"thin_um": 400.0, "thick_um": 760.0, "subarrays": 4, "finger_um": 5.0,

@@ -11,9 +11,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 WORK = ROOT / "build" / "driver-power"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-PAIR = ROOT / "build/extracted/cas_400_760.spice"     # signoff extract signoff/classe_driver.toml cas_400_760
+PAIR = ROOT / "build/driver-power/extracted/cas_400_760.spice"   # capacitance only, see README.md
 
 CORNERS = {
     "tt": ("tt", 1.5, 27, "typical"),
@@ -26,16 +25,8 @@ CORNERS = {
 }
 
 
-def models(process, rescap):
-    params = {"typical": "nom"}.get(rescap, rescap)
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{params}.spice",
-             f"continuous/parameters_cap_{params}.spice"]
-    files += [f"continuous/models_{k}.spice" for k in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    return "\n".join(lines + [f".include {PDK / f}" for f in files]) + "\n"
+sys.path.insert(0, str(HERE.parent / "driver-study"))
+from run import models  # noqa: E402  the kit's model files, as signoff sim includes them
 
 
 def mos(name, d, g, s, b, model, w, l, finger=5.0):

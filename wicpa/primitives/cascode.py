@@ -36,6 +36,8 @@ class CascodePair:
     peak_ma: float = 10.0               # peak drain current, for the straps
     strap_layers: tuple[str, ...] = ("metal1", "metal2")
     gate_lines: bool = True             # metal2 along the cascode's gate straps (GC)
+    switch_gate_lines: bool = False     # metal2 along the switch's gate straps (G), pads between fingers
+    wide_source: bool = False           # the switch's source strips with two contact columns
     rings: bool = False                 # a p-tap ring around the stack, in a deep n-well ring
     thin_l_um: float = 0.15
     thick_l_um: float = 0.5
@@ -65,7 +67,8 @@ class CascodePair:
                 length = min(placed[net][2] - placed[net][0] for net in ("S", "MID", "D"))
                 comb = PowerStrap(self.peak_ma, tuple(self.strap_layers), length_um=length / 1000,
                                   limit="rms").least_width_nm
-            thin = SwitchArray(self.thin_device, self.finger_um, self.thin_l_um, nt // k, comb_um=comb / 1000, tap="below")
+            thin = SwitchArray(self.thin_device, self.finger_um, self.thin_l_um, nt // k, comb_um=comb / 1000, tap="below",
+                               gate_lines=self.switch_gate_lines, gate_pads="strip", wide_source=self.wide_source)
             thick = SwitchArray(self.thick_device, thick_finger, self.thick_l_um, nk // k, comb_um=comb / 1000,
                                 tap="above", gate_lines=self.gate_lines)
             object.__setattr__(self, "_thin", thin)

@@ -39,8 +39,10 @@ class SwitchArray:
     comb_um: float = 1.0  # height of the drain and source combs (metal1)
     tap: str = "below"    # body strip below the source comb, "above" the drain comb, or "none"
     strap_layers: tuple[str, ...] = ()  # combs strapped by PowerStrap, metal1 first
-    gate_lines: bool = False  # metal2 along both gate straps, tied to the li at every gate
+    gate_lines: bool = False  # metal2 along both gate straps, tied to the li strap
     peak_ma: float = 0.0  # the straps' current
+    gate_pads: str = "gate"   # the lines' pads at every gate, or "strip": over the strips no finger crosses
+    wide_source: bool = False  # source strips with two contact columns
 
     def __post_init__(self):
         if self.device not in tech.DEVICES:
@@ -63,11 +65,20 @@ class SwitchArray:
         object.__setattr__(self, "_w", w)
         object.__setattr__(self, "_l", l)
         object.__setattr__(self, "_comb", comb)
-        if self.gate_lines:
+        if self.gate_pads not in ("gate", "strip"):
+            raise SizeError(f"gate pads = '{self.gate_pads}': gate or strip")
+        if self.gate_lines and self.gate_pads == "gate":
             gap = self.pitch_nm - tech.LICON - 2 * tech.M1_ENC_MCON
             if gap < self.pad_w_nm + 2 * tech.M1_SP:
                 raise SizeError(f"gate lines need {self.pad_w_nm + 2 * tech.M1_SP} nm between metal1 fingers "
                                 f"for a via1 pad (via.4a, m1.2); this array leaves {gap} nm")
+        if self.gate_lines and self.gate_pads == "strip":
+            if self.nf < 4:
+                raise SizeError(f"nf = {self.nf}: pads over the strips need at least 4 fingers")
+            gap = self.strip_gap_nm
+            if gap < self.pad_w_nm + 2 * tech.M1_SP:
+                raise SizeError(f"gate pads over the strips need {self.pad_w_nm + 2 * tech.M1_SP} nm between the "
+                                f"crossing fingers (via.4a, m1.2); this array leaves {gap} nm")
         if self.strap_layers:
             if tuple(self.strap_layers)[:1] != ("metal1",) or len(self.strap_layers) < 2:
                 raise SizeError(f"strap layers {', '.join(self.strap_layers)}: the combs are metal1, "
@@ -81,25 +92,74 @@ class SwitchArray:
         return 2 * tech.LICON_GATE_SP + tech.LICON
 
     @property
+    def column_step_nm(self) -> int:
+        """Pitch of a source strip's two contact columns, each with its mcon (licon.2, ct.2)."""
+        return tech.LICON + max(tech.LICON_SP, tech.MCON_SP)
+
+    @property
+    def sd2_nm(self) -> int:
+        """Inner source strip with two contact columns (licon.1, licon.11)."""
+        return 2 * tech.LICON_GATE_SP + tech.LICON + self.column_step_nm
+
+    @property
+    def columns(self) -> int:
+        """Contact columns in a source strip."""
+        return 2 if self.wide_source else 1
+
+    @property
     def end_nm(self) -> int:
-        """End strip: spacing to gate, contact, diffusion enclosure (licon.11, licon.1, licon.5c); >= poly.7."""
-        return max(tech.LICON_GATE_SP + tech.LICON + tech.DIFF_ENC_LICON_1D, tech.DIFF_EXT_GATE)
+        """End strip: spacing to gate, contact(s), diffusion enclosure (licon.11, licon.1, licon.2,
+        licon.5c); >= poly.7."""
+        extra = (self.columns - 1) * self.column_step_nm
+        return max(tech.LICON_GATE_SP + tech.LICON + tech.DIFF_ENC_LICON_1D + extra, tech.DIFF_EXT_GATE)
 
     @property
     def pitch_nm(self) -> int:
+        """Gate pitch where every strip has one contact column."""
         return self._l + self.sd_nm
 
+    def strip_nm(self, j: int) -> int:
+        """Width of inner strip j (1..nf-1)."""
+        return self.sd2_nm if self.wide_source and j % 2 == 0 else self.sd_nm
+
     def gate_x(self, i: int) -> tuple[int, int]:
-        x0 = self.end_nm + i * self.pitch_nm
+        x0 = self.end_nm + i * self._l + sum(self.strip_nm(j) for j in range(1, i + 1))
         return x0, x0 + self._l
 
-    def contact_x(self, j: int) -> tuple[int, int]:
-        """Contact column of strip j (0..nf); strip j is a source when j is even."""
+    def contact_cols(self, j: int) -> list[int]:
+        """Left edges of the contact columns of strip j (0..nf); strip j is a source when j is even."""
+        n = self.columns if j % 2 == 0 else 1
+        step = self.column_step_nm
         if j == 0:
-            x0 = self.end_nm - tech.LICON_GATE_SP - tech.LICON
-        else:
-            x0 = self.gate_x(j - 1)[1] + tech.LICON_GATE_SP
-        return x0, x0 + tech.LICON
+            x1 = self.gate_x(0)[0] - tech.LICON_GATE_SP - tech.LICON
+            return [x1 - k * step for k in reversed(range(n))]
+        x0 = self.gate_x(j - 1)[1] + tech.LICON_GATE_SP
+        return [x0 + k * step for k in range(n)]
+
+    def contact_x(self, j: int) -> tuple[int, int]:
+        """Span of strip j's contact columns."""
+        cols = self.contact_cols(j)
+        return cols[0], cols[-1] + tech.LICON
+
+    def finger_x(self, j: int) -> tuple[int, int]:
+        """Metal1 finger over strip j's contacts (m1.4)."""
+        x0, x1 = self.contact_x(j)
+        return x0 - tech.M1_ENC_MCON, x1 + tech.M1_ENC_MCON
+
+    def strip_pads(self, row: str) -> list[int]:
+        """Centres of the gate pads in the top or bottom strap row: over the strips that no metal1
+        finger crosses there (drain fingers cross the top row, source fingers the bottom one),
+        the end strips left to the rails."""
+        first = 2 if row == "top" else 1
+        return [sum(self.contact_x(j)) // 2 for j in range(first, self.nf, 2)]
+
+    @property
+    def strip_gap_nm(self) -> int:
+        """Least room between the fingers that cross a strap row, around a pad's strip."""
+        gaps = []
+        for j in range(1, self.nf):
+            gaps.append(self.finger_x(j + 1)[0] - self.finger_x(j - 1)[1])
+        return min(gaps)
 
     @property
     def diff_x1(self) -> int:
@@ -234,8 +294,11 @@ class SwitchArray:
                 py0, py1 = ly_mid - self.pad_h_nm // 2, ly_mid + self.pad_h_nm // 2
                 vy0 = ly_mid - tech.VIA1 // 2 - tech.M1_ENC_VIA1
                 via_h = tech.VIA1 + 2 * tech.M1_ENC_VIA1
-                for i in range(nf):
-                    gx = sum(self.gate_x(i)) // 2
+                if self.gate_pads == "gate":
+                    centres = [sum(self.gate_x(i)) // 2 for i in range(nf)]
+                else:
+                    centres = self.strip_pads("top" if y0 == top_strap[0] else "bottom")
+                for gx in centres:
                     c.paint(tech.MCON_T, gx - tech.MCON // 2, ly_mid - tech.MCON // 2,
                             gx + tech.MCON // 2, ly_mid + tech.MCON // 2)
                     c.paint(tech.M1, gx - self.pad_w_nm // 2, py0, gx + self.pad_w_nm // 2, py1)
@@ -259,12 +322,14 @@ class SwitchArray:
 
         for j in range(nf + 1):
             x0, x1 = self.contact_x(j)
-            for y in rows:
-                c.paint(d["diffc"], x0, y, x1, y + tech.LICON)
+            for cx in self.contact_cols(j):
+                for y in rows:
+                    c.paint(d["diffc"], cx, y, cx + tech.LICON, y + tech.LICON)
             c.paint(tech.LI, x0, li_y0, x1, li_y1)
-            for y in mrows:
-                c.paint(tech.MCON_T, x0, y, x1, y + tech.MCON)
-            fx0, fx1 = x0 - tech.M1_ENC_MCON, x1 + tech.M1_ENC_MCON
+            for cx in self.contact_cols(j):
+                for y in mrows:
+                    c.paint(tech.MCON_T, cx, y, cx + tech.MCON, y + tech.MCON)
+            fx0, fx1 = self.finger_x(j)
             if j % 2:   # drain
                 c.paint(tech.M1, fx0, m_lo, fx1, drain_comb[3])
             else:       # source

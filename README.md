@@ -11,9 +11,10 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
 ## What is built today
 
 - The primitives `SwitchArray`, `PowerStrap`, `CascodePair`, `PtapRing`, `DnwRing`,
-  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in seventeen signed-off cells: nine switch
-  arrays (one with its combs strapped to metal3; two pfet_01v8 and two low-Vt arrays), two cascode pairs, 40 um / 80 um and the
-  stage's 400 um / 760 um, the same two pairs in a p-tap ring and a deep n-well ring, two MIM
+  `MimArray` and `PolyResistor` (`wicpa/primitives/`) in eighteen signed-off cells: nine switch
+  arrays (one with its combs strapped to metal3; two pfet_01v8 and two low-Vt arrays), three cascode
+  pairs, 40 um / 80 um, the stage's 400 um / 760 um and the same redrawn with gate lines on the
+  switch (cas_400_760_gl), the first two in a p-tap ring and a deep n-well ring, two MIM
   cells, an array and a two-unit series stack with its resistor ladder, and two res_high_po
   resistors, 0.35 x 3 um straight and 0.35 x 200 um in eight segments (`docs/primitives.md`).
   The pairs' drain charge is measured on their extraction and held to the class E network's
@@ -26,7 +27,8 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   by xschem, with the benches `tran` and `rest`. `signoff/classe_stage.toml` holds every row of the
   specification on the schematic until the layout exists. The design and its figures are in
   `docs/design.md`; the stack's sizing against its extracted charge and wiring is in
-  `runs/stack-study`.
+  `runs/stack-study`, where the stage's power goes with the extracted pair in `runs/loss-budget`,
+  and the pair's redraw in `runs/pair-redraw`.
 
 - The driver cell `classe_driver` (`xschem/classe_driver.sch`, layout from
   `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and
@@ -76,7 +78,7 @@ clone, with an empty HOME) and prints `signoff/pending`.
     wicpa/blocks/         classe_stage: the schematics from the record; classe_driver: its layout
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), mim_cap, res_value, tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), gate_path, mim_cap, res_value, tran, rest
     signoff/              signoff configurations, the locked limits, pending
     docs/design.md        the design study;  docs/primitives.md  the primitive cells
     docs/review.md        the review table

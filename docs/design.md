@@ -81,6 +81,23 @@ wicpa:todo:stack_extracted).
 | extracted cas_400_800, gate lines, no MIM | 8.25 dBm | 34.3 / 20.8 % | 8.62 dBm | 1.96 V |
 | extracted cas_400_760, gate lines, no MIM | 8.13 dBm | 33.8 / 20.4 % | 8.61 dBm | 1.96 V |
 
+A loss budget of the stage with the extracted cas_400_760 (`runs/loss-budget`) shows where the
+supply power goes at ss, 1.35 V, 125 C: 6.5 mW into the load at f0, 4.6 mW in the switch, 5.6 mW
+in the cascode, 2.0 mW in the pair's wiring, 1.1 mW in the feed's and L0's series resistance, and
+9.6 mW in the first-draft driver and its cascode gate pump, of 29.4 mW in all. The wiring's loss
+is spread over all six nets. In the stage, shorting every resistor of the pair would give back
+1.14 dB, led by the switch's source (0.37 dB) and gate (0.32 dB), while the cascode's gate, the
+largest part before its gate lines were drawn, is now worth 0.05 dB (`runs/pair-redraw`).
+Removing the wiring's capacitance lowers the output, because it sits inside the network's shunt
+capacitance. We redrew the pair where this points: cas_400_760_gl carries metal2 lines over the
+switch's gate straps too, which takes G's series resistance from 18.9 to 12.0 ohm and gives the
+stage 0.05 dB at ss, 1.35 V, 125 C and 0.03 to 0.06 dB at ff, 1.35 V, 125 C and ff, 1.65 V,
+-40 C and 125 C. Two contact columns in the switch's sources, narrower switch fingers and eight
+sub-arrays were drawn and run as well, and none did better at the weak corner. The rest of the
+resistive loss sits in each finger's own poly and contacts, so the stage keeps cas_400_760, the
+sizing record is unchanged, and the missing 0.9 dB at the weak corner is left to the stiff
+cascode gate and the retuned network of the next step.
+
 The shunt capacitor and C0 are each two MIM units in series. A ladder of 1 Mohm res_xhigh_po
 resistors, one across each unit, splits the DC evenly and holds the middle nodes. No unit sees
 more than 3.23 V at any corner (row mim_voltage). A unit is rated 0 to 5.0 V across its plates

@@ -61,7 +61,13 @@ get a metal2 line over each of their two poly straps, tied to the strap's li at 
 mcon, a metal1 pad and a via1 between the metal1 fingers (`gate_lines`). Without them the li
 strip, 0.17 um wide and about 30 um long in a stage-size sub-array, let the far gates follow
 DRAIN, which cost the stage close to 1.2 dB (`runs/stack-study/loss`). The switch's finger pitch
-(0.43 um) leaves no room for the pads; its gate path is mostly the poly finger itself. The switch's body strip
+(0.43 um) leaves no room for a pad at every gate. With `switch_gate_lines` the switch gets the
+same metal2 lines, with its pads placed over the strips that no metal1 finger crosses in that
+row: over the sources in the top row, which only the drain fingers cross on their way to MID, and
+over the drains in the bottom row. With `wide_source` each of the switch's source strips holds
+two contact columns 0.36 um apart (licon.2, ct.2), which halves the contacts' share of its source
+path and adds no capacitance on a moving node, since source and body are both at VSS in the
+stage. The switch's body strip
 lies below S and the cascode's above D; a metal1 bar on the left joins them (B). The
 thick-oxide marker is written by Magic around the thick devices; the switch's and the
 cascode's diffusions are kept 360 nm apart at least (diff/tap.22 + diff/tap.23), which the
@@ -159,6 +165,7 @@ extracted cell's on-resistance over that of the same bare devices, less one.
 | sw_thick_nf48 | nfet_g5v0d10v5 48 x 5 um | 341.6 | 24.9 / 42.3 / 16.1 | 9.8 / 5.6 / 15.8 |
 | cas_40_80 | 8 x 5 um under 16 x 5 um, 2 columns, straps to metal2 for 10 mA, cascode gate lines | 245.9 | 109.1 / 176.4 / 73.5 | 19.4 / 11.4 / 31.1 |
 | cas_400_760 | 80 x 5 um under 152 x 5 um, 4 columns, straps to metal3 for 110 mA, cascode gate lines | 3355.7 | 11.55 / 18.54 / 7.86 | 21.6 / 12.6 / 34.9 |
+| cas_400_760_gl | cas_400_760 with gate lines on the switch too | 3359.4 | 11.55 / 18.54 / 7.86 | 21.6 / 12.6 / 34.9 |
 | cas_40_80_ring | cas_40_80 in a p-tap ring and a deep n-well ring | 416.2 | not run | not run |
 | cas_400_760_ring | cas_400_760 in a p-tap ring and a deep n-well ring | 4080.1 | not run | not run |
 
@@ -173,12 +180,22 @@ fingers; `runs/stack-study` chose them). Its straps are 4.2 um wide. Its drain c
 ss_lv_hot / ff_hv_cold (bench pair_charge, `runs/pair-charge`), under the class E network's
 0.894 pF (row charge_cas_400_760).
 
+cas_400_760_gl is the same pair redrawn where the loss budget pointed (`runs/loss-budget`,
+`runs/pair-redraw`), with `switch_gate_lines`. Bench gate_path reads the real part of each gate
+port's impedance at 2.44 GHz with the switch on, the resistance in series with the gate's
+capacitance. The switch's gate lines take G's from 18.9 to 12.0 ohm at ss_lv_hot (GC stays at
+5.6 ohm). The on-resistance is unchanged and the drain charge 1 fF larger. Its rows:
+ron_cas_400_760_gl at most 20.4 ohm, charge_cas_400_760_gl at most 0.894 pF,
+rg_cas_400_760_gl at most 13.2 ohm and rgc_cas_400_760_gl at most 6.2 ohm (`signoff run
+signoff/primitives.toml`). Two contact columns in the switch's sources (`wide_source`) were
+drawn and run too, and cost the stage more than they gave (`runs/pair-redraw`).
+
 Strapping the combs of the 40-finger switch to metal3 changes its on-resistance by 0.3 %, so
 the comb is not where the wiring sits. The wiring of a thin switch is in its fingers: one
 column of contacts a strip, and the diffusion and li along it. The cascode's share is small
 because its own channel resistance is large with its gate at vdd; in the stage, GC is at 1.9 to
 2.8 V and the cascode's channel is smaller, so the wiring's share of the stage's switch is larger
-than in this table. The stretch limit of 25 % is missed by every thin switch and by both pairs
+than in this table. The stretch limit of 25 % is missed by every thin switch and by the three pairs
 at ff_hv_cold (`signoff/pending`); a hand calculation of the small pair's wiring is in
 `runs/stack-wiring`. It gives 12.3 ohm against the extraction's 17.7 ohm at tt. Nearly all of the
 difference sits in the end strips of each sub-array, which serve one finger: Magic's resistance

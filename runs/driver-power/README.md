@@ -9,8 +9,8 @@ its input stage, replica and wiring are added. The row is recorded as out of rea
 (`runs/driver-study/attempts/4-lower-bound.md`).
 
 Every deck here is the driver's `drive` bench (the pair in the stage's load network, its cascode
-gate at vdd + 0.75 V) with the extracted pair, so the scripts need
-`signoff extract signoff/classe_driver.toml cas_400_760` first. Runs go to `build/driver-power/`.
+gate at vdd + 0.75 V) with the pair extracted as the driver's configuration extracts it
+(capacitance only), into a folder of its own (Commands, below). Runs go to `build/driver-power/`.
 
 ## The switch's gate alone
 
@@ -99,8 +99,11 @@ the block, and stepwise or bootstrapped gate drives were not tried.
 
 ## Commands
 
-From the project's root, after `make all` and `signoff extract signoff/classe_driver.toml
-cas_400_760`, in `runs/driver-power`:
+From the project's root, after `make all` and
+
+    signoff extract signoff/classe_driver.toml cas_400_760 --to build/driver-power/extracted
+
+in `runs/driver-power`:
 
     python3 ideal.py > ideal.txt
     python3 hand.py 1.175 > hand.txt          # MID's swing at ff_lv_hot from ideal.txt
