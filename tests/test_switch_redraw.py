@@ -39,7 +39,7 @@ def test_hand_count_of_pads_and_contact_columns():
     tcl = array.draw("count").script()
     pad = (tech.VIA1 + 2 * tech.M1_ENC_VIA1) / 1000
     vias = [b for b in boxes(tcl, "via1") if abs(b[2] - b[0] - pad) < 1e-6]
-    # worked out by hand: the top row has pads over sources 2, 4 and 6, the bottom row over
+    # expected: the top row has pads over sources 2, 4 and 6, the bottom row over
     # drains 1, 3, 5 and 7, so 7; each rail carries one via1 a row, 4 more of the rail's width
     assert len(vias) == 7 + 4
     # contact columns: five sources of two (strips 0, 2, 4, 6, 8) and four drains of one: 14,

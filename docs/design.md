@@ -248,7 +248,7 @@ capacitor extremes are in `runs/driver-crossings`.
 
 We now hold the power row to be out of reach for any inverter chain into the 400 um switch
 (`runs/driver-power`, attempt 4). The switch's gate takes 2.85 mW at ff, 1.35 V, 125 C from an
-ideal square (2.73 mW by hand from the model card), which is 59 % of the budget. G must also come
+ideal square (2.73 mW in a hand calculation from the model card), which is 59 % of the budget. G must also come
 within about 60 mV of VDD at 1.35 V, 125 C, because an ideal drive 150 mV short already costs
 the stage 0.4 to 0.8 dB. A search of four- and three-inverter chains driven from an ideal 30 ps
 square, with no replica, input stage or wiring, found nothing under about 4.6 mW at ff, 1.35 V,

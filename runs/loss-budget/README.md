@@ -6,7 +6,7 @@ gate's doubler. With the extracted cascode pair cas_400_760 in place of XM1 and 
 MIM (as in `runs/stack-study`, extracted.txt), the stage gives 8.13 dBm and 20.4 % PAE at ss,
 1.35 V, 125 C. This study takes that stage apart into the power of each part at ss, 1.35 V, 125 C
 and ff, 1.65 V, 125 C. It also reruns the ideal-drive bench of `runs/stack-study/loss` on
-cas_400_760 and works out MID's charge by hand.
+cas_400_760 and computes MID's charge from the model card, as a hand calculation.
 
 In short, the driver chain is the largest loss at both corners (a third of the supplies). The
 pair's wiring takes 2.0 mW at ss, spread over all six nets, and no single net dominates any
@@ -176,7 +176,7 @@ what it is for.
 The gate lines took GC's shared path from up to 167 ohm down to 23 ohm (181 less 158), and the
 net's series part from 26.4 to 4.8 ohm. G is as it was.
 
-## MID's charge by hand
+## MID's charge, a hand calculation
 
 `mid_charge.py` takes MID's off-state swing from the extracted run of the ideal bench (0.155 to
 1.209 V, so 1.054 V) and builds the charge that MID takes over it. The parts are the following:

@@ -1,7 +1,7 @@
 # Attempt 4: the least inverter chain from an ideal input, and the analysis of the budget
 
 `runs/driver-power`. The switch's gate alone takes 2.85 mW at ff, 1.35 V, 125 C from an ideal
-50 ps square (2.61 to 2.85 mW at the 1.35 V corners; 2.73 mW by hand from the model card, the
+50 ps square (2.61 to 2.85 mW at the 1.35 V corners; 2.73 mW in a hand calculation from the model card, the
 pair's wiring and MID's swing). The stage needs G within about 60 mV of VDD at 1.35 V, 125 C: an
 ideal drive 150 mV short loses 0.4 to 0.8 dB there.
 
