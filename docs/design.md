@@ -95,7 +95,7 @@ stage 0.05 dB at ss, 1.35 V, 125 C and 0.03 to 0.06 dB at ff, 1.35 V, 125 C and 
 -40 C and 125 C. Two contact columns in the switch's sources, narrower switch fingers and eight
 sub-arrays were drawn and run as well, and none did better at the weak corner. The rest of the
 resistive loss sits in each finger's own poly and contacts, so the stage keeps cas_400_760, the
-sizing record is unchanged, and the missing 0.9 dB at the weak corner is left to the stiff
+sizing record is unchanged, and the missing 0.8 dB at the weak corner is left to the stiff
 cascode gate and the retuned network of the next step.
 
 The shunt capacitor and C0 are each two MIM units in series. A ladder of 1 Mohm res_xhigh_po
@@ -248,7 +248,7 @@ capacitor extremes are in `runs/driver-crossings`.
 
 We now hold the power row to be out of reach for any inverter chain into the 400 um switch
 (`runs/driver-power`, attempt 4). The switch's gate takes 2.85 mW at ff, 1.35 V, 125 C from an
-ideal square (2.73 mW in a hand calculation from the model card), which is 59 % of the budget. G must also come
+ideal square (2.73 mW in a hand calculation from the model card), which is 60 % of the budget. G must also come
 within about 60 mV of VDD at 1.35 V, 125 C, because an ideal drive 150 mV short already costs
 the stage 0.4 to 0.8 dB. A search of four- and three-inverter chains driven from an ideal 30 ps
 square, with no replica, input stage or wiring, found nothing under about 4.6 mW at ff, 1.35 V,

@@ -65,9 +65,9 @@ DRAIN, which cost the stage close to 1.2 dB (`runs/stack-study/loss`). The switc
 same metal2 lines, with its pads placed over the strips that no metal1 finger crosses in that
 row: over the sources in the top row, which only the drain fingers cross on their way to MID, and
 over the drains in the bottom row. With `wide_source` each of the switch's source strips holds
-two contact columns 0.36 um apart (licon.2, ct.2), which halves the contacts' share of its source
-path and adds no capacitance on a moving node, since source and body are both at VSS in the
-stage. The switch's body strip
+two contact columns 0.36 um apart (licon.2, ct.2), twice the contacts on a node that does not
+move in the stage (source and body are both at VSS). It took only 0.07 ohm off the stage-size
+pair's on-resistance, and no signed-off cell uses it (`runs/pair-redraw`). The switch's body strip
 lies below S and the cascode's above D; a metal1 bar on the left joins them (B). The
 thick-oxide marker is written by Magic around the thick devices; the switch's and the
 cascode's diffusions are kept 360 nm apart at least (diff/tap.22 + diff/tap.23), which the

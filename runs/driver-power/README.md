@@ -28,7 +28,7 @@ extracted capacitance on G and MID's 1.175 V swing in that run (`hand.txt`):
 | wiring to B, S and GC, x VDD | 0.052 |
 | power, VDD Q f0 | 2.73 mW |
 
-The simulation gives 2.85 mW, 4 % more. So 59 % of the row's budget goes into the switch's gate
+The simulation gives 2.85 mW, 4 % more. So 60 % of the row's budget goes into the switch's gate
 before the driver has charged any node of its own.
 
 ## What G's high level is worth
