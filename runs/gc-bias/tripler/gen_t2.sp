@@ -1,0 +1,65 @@
+* GC generator t2: free-running cross-coupled tripler into VP with its own plate drivers from G,
+* thick pfet pass from VP to GC, switched by a sensor whose pfet gate sits on a VDD divider
+.subckt classe_gcbias CK EN VDD GC VSS CKB
+XE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XGCD GC ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1
+XRPU GC VDD VSS sky130_fd_pr__res_xhigh_po W=0.35 L=175 mult=1 m=1
+
+* plate drivers, both from G; the B path has one inverter more
+XIA1P NA CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wi1p} nf=1 m=1
+XIA1N NA CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wi1n} nf=1 m=1
+XIA2P BA NA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wbp} nf=1 m=1
+XIA2N BA NA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wbn} nf=1 m=1
+XIB0P NB0 CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wi0p} nf=1 m=1
+XIB0N NB0 CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wi0n} nf=1 m=1
+XIB1P NB NB0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wi1p} nf=1 m=1
+XIB1N NB NB0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wi1n} nf=1 m=1
+XIB2P BB NB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wbp} nf=1 m=1
+XIB2N BB NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wbn} nf=1 m=1
+
+* stage 1, VDD to V1
+XCA1 BA PA1 sky130_fd_pr__cap_mim_m3_1 W={sfly1} L={sfly1} MF=1 m=1
+XCB1 BB PB1 sky130_fd_pr__cap_mim_m3_1 W={sfly1} L={sfly1} MF=1 m=1
+XN11 VDD PB1 PA1 VDD sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wqn1} nf=1 m=1
+XN12 VDD PA1 PB1 VDD sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wqn1} nf=1 m=1
+XP11 V1 PB1 PA1 V1 sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wqp1} nf=1 m=1
+XP12 V1 PA1 PB1 V1 sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wqp1} nf=1 m=1
+
+* stage 2, V1 to VP, clocked in antiphase so it draws from V1 while stage 1 delivers
+XCA2 BB PA2 sky130_fd_pr__cap_mim_m3_1 W={sfly2} L={sfly2} MF=1 m=1
+XCB2 BA PB2 sky130_fd_pr__cap_mim_m3_1 W={sfly2} L={sfly2} MF=1 m=1
+XN21 V1 PB2 PA2 V1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wqn2} nf=1 m=1
+XN22 V1 PA2 PB2 V1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wqn2} nf=1 m=1
+XP21 VP PB2 PA2 VP sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wqp2} nf=1 m=1
+XP22 VP PA2 PB2 VP sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wqp2} nf=1 m=1
+XCV1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W={sv1} L={sv1} MF=1 m=1
+XCVP VP VSS sky130_fd_pr__cap_mim_m3_1 W={svp} L={svp} MF=1 m=1
+
+* sensor, trips near VDD/2 + 1.45 V where the pfet's tempco is small
+XR1 VDD SG VSS sky130_fd_pr__res_xhigh_po W=0.35 L={l1} mult=1 m=1
+XR2 SG VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L={l2} mult=1 m=1
+XS SN SG GC GC sky130_fd_pr__pfet_g5v0d10v5 L={ls} W={ws} nf=1 m=1
+XK SN VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L={lk} mult=1 m=1
+
+* comparator and enable
+XCP SB SN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1
+XCN SB SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1
+XAP1 ONB SB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+XAP2 ONB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+XAN1 ONB SB XA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XAN2 XA EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XOP ON ONB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XON ON ONB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+
+* level shift to VP and pass device
+XLN1 PG ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wln} nf=1 m=1
+XLN2 PGB ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wln} nf=1 m=1
+XLP1 PG PGB VP VP sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wlp} nf=1 m=1
+XLP2 PGB PG VP VP sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wlp} nf=1 m=1
+XPASS GC PG VP VP sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wpass} nf=1 m=1
+
+* decoupling, MIM over thick-gate nfets
+XCGC GC VSS sky130_fd_pr__cap_mim_m3_1 W={sdec} L={sdec} MF=1 m=1
+XMGC VSS GC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 m={mdec}
+.ends

@@ -28,7 +28,9 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   specification on the schematic until the layout exists. The design and its figures are in
   `docs/design.md`; the stack's sizing against its extracted charge and wiring is in
   `runs/stack-study`, where the stage's power goes with the extracted pair in `runs/loss-budget`,
-  and the pair's redraw in `runs/pair-redraw`.
+  and the pair's redraw in `runs/pair-redraw`. The search for a cascode gate generator of its own
+  and for a driver cell that carries the stage at every corner is in `runs/gc-bias`; neither is
+  in the stage yet (rows wicpa:todo:classe_gcbias and wicpa:todo:classe_stage).
 
 - The driver cell `classe_driver` (`xschem/classe_driver.sch`, layout from
   `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and

@@ -137,6 +137,63 @@ hundreds of periods at ss, 1.35 V, -40 C. With a decoupling capacitor of 1.5 pF,
 by 0.3 to 0.6 V each time the switch turned on. Both cost 2 to 3 dB at 1.35 V in draft runs that
 were not committed.
 
+## Cascode gate generator
+
+The plan asks for a generator of its own: GC stiff at its loss-optimal level (about 2.4 V at
+1.35 V), low enough at 1.65 V that MID's peak stays at or under 1.85 V, regulated without a
+shunt clamp, clocked from G or a labelled node of the driver cell, and settling with a time
+constant of at most four carrier periods, so that the `tran` bench can settle in 20 periods.
+We tried three kinds of pump in the stage's schematic (`runs/gc-bias`, with the tripler in
+`runs/gc-bias/tripler`). None meets the level, the stiffness and the settling together, so the
+stage keeps the first-draft driver and its doubler, and the bench keeps its 165 periods. The
+attempts are written up in `runs/gc-bias/attempts`.
+
+GC carries no DC load (an ideal 2.4 V source supplies 0.24 uA on average), but the cascode's
+gate charge swings every period. By hand, with the model card's 11.6 nm oxide (2.97 fF/um2)
+the 760 by 0.5 um gate holds 1.13 pF, and each overlap is 0.21 pF (cgdo 0.275 fF/um). Turning
+the cascode off releases about 1.13 pF x 1.3 V of channel charge, and DRAIN's 3.5 V swing
+couples 0.21 pF x 3.5 V through the drain overlap, 2.2 pC in all. On 5 pF of decoupling that is
+0.35 V of ripple. The runs show 0.22 V (ss, 1.35 V, 125 C, settled) to 0.56 V (ff, 1.65 V,
+-40 C, where the sensor's on and off add to it). MID follows GC's peak, so the ripple raises MID
+at 1.65 V, and only more decoupling lowers it: 20 pF brought MID to 1.84 V at ff, 1.65 V,
+-40 C.
+
+A cross-coupled doubler transfers charge twice a period, so its output resistance is
+1/(2 f Cf). For 1.26 pF flying capacitors (25 um MIM) that is 163 ohm, and with 5.0 pF of MIM
+and the 1.13 pF gate the time constant is 1.0 ns, 2.4 periods. The doubler on the first-draft
+chain's G and GB approached in 10.8 periods (63 % point, ss, 1.35 V, 125 C), four to five times
+slower, and held GC at 2.0 to 2.1 V rather than near 2 VDD. Its top plates do not return to
+VDD within a half period: in the clock-gated doubler PA fell to 0.97 V against 1.35 V. The tripler's hand
+calculation, 1/(f Cf) = 201 ohm with 2.04 pF, against 1.45 kohm measured on ideal clocks, shows
+the same cause, a 40 um lvt pfet with the flying capacitor being 370 ps against a 205 ps half
+period. So for 20 pF of decoupling and four periods, each flying capacitor must be at least
+20 pF / (2 x 4) = 2.5 pF even with ideal switches, and in practice 4 pF with about 250 um
+pfets, whose gates load G as much as the switch does.
+
+| candidate | GC at ss, 1.35 V, 125 C | approach | MID peak at ff, 1.65 V, -40 C | extra VDD power |
+|---|---|---|---|---|
+| ideal 2.4 V, driver cell | 2.40 V | none | 1.47 V | none |
+| doubler, own plate drivers, clock gated | 1.92 V | 23 periods | 1.93 V | 2.4 mW |
+| doubler on G and GB, supply header | 2.10 V | 13 periods | 1.94 V | 1.1 mW |
+| the same with 20 pF | 1.75 V after 60 periods | 22 periods | 1.84 V | 1.6 mW |
+| tripler, series pass | 2.36 V | 67 periods | 1.91 V | 1.7 mW |
+
+The level matters less than the ripple and the driver. With an ideal GC the stage's PAE at ss,
+1.35 V, 125 C moves by 0.3 points from 2.25 to 2.55 V, and 2.1 V costs 0.26 dB against 2.4 V.
+The driver cell matters more: in the stage it gives 5.3 dBm at ss, 1.35 V, -40 C and 8.9 dBm
+at ff, 1.35 V, 125 C whatever GC is, because G peaks at 1.02 to 1.05 V there. Its own bench
+has no row on G's high level. A resized cell (`runs/gc-bias/driver`: header twice as wide, last
+nfet halved, last pfet cut to 32 fingers, one more finger on the second pfet) carries the stage
+with an ideal 2.1 V GC at all 13 corners (9.55 dBm at least) at 4.98 mW at ss, 1.35 V, 125 C,
+but one finger less on the second pfet drops ss, 1.35 V, -40 C to 7.45 dBm, and a pump on G
+or N4 stops G from falling (attempts 1 and 2). So the stage stays on the first-draft driver.
+
+With the extracted pair and an ideal, stiff 2.4 V GC on the first-draft chain the weak corner
+gives 8.71 dBm, 35.2 % drain efficiency and 22.6 % PAE (`runs/gc-bias/extracted_ideal.txt`).
+That is the bound any generator can reach with today's pair and driver, 0.8 dB and 4.4 points
+short of the closure the plan asks before layout. Moving the feed between 2.4 and 5 nH with Q
+2 or 3 (C0 as sized) gave at most 8.75 dBm (`runs/gc-bias/retune.txt`).
+
 ## First-draft driver
 
 The stage's schematic still uses the first-draft driver (`xschem/classe_driver_draft.sch`),

@@ -14,7 +14,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R4 | open_shunt_cap fails spec:vds_cascode, not spec:vds_switch | open: step 7 (fault entry); the row is fixed in `signoff/pending` as wicpa:todo:fault_open_shunt_cap |
 | R5 | halved_switch_width halves the whole stack | open: the fault lands in step 7 (row wicpa:todo:fault_halved_switch_width); the schematic study of a halved stack is in `docs/design.md` |
 | R6 | the feed's series resistance sits in the DC path; its drop under 3 % of VDD | held at the design current: the 3.45 nH feed's 1.76 ohm x 22.5 mA = 39.7 mV, 2.6 % of 1.5 V (`tests/test_stage_sizing.py`); at the lossless network's current it is 3.33 %, kept as a listed miss in `tests/test_sizing.py` |
-| R7 | simulation budget in transient-equivalents, element caps, benchmark report | open: `benches/tran.sp` runs 165 periods at T/100 or finer, at least 16,500 points, over the 15,000-point budget (row wicpa:todo:tran_budget); the element caps and `runs/benchmark.md` come with the extracted block (step 7) |
+| R7 | simulation budget in transient-equivalents, element caps, benchmark report | open: `benches/tran.sp` runs 165 periods at T/100 or finer, at least 16,500 points, over the 15,000-point budget (row wicpa:todo:tran_budget), because no cascode gate pump clocked from G was found that settles within four periods (`runs/gc-bias`, row wicpa:todo:classe_gcbias); the element caps and `runs/benchmark.md` come with the extracted block (step 7) |
 | R8 | ngspice must run one thread | held: `[spice] init = ["set num_threads=1"]` in `signoff/primitives.toml`; `OMP_NUM_THREADS=1` in `.ci/run` and the Makefile; the test `tests/test_bench_switch_ron.py` runs ngspice with `OMP_NUM_THREADS=1` |
 | R9 | a pending row under a signoff check with nothing failing fails the run | held: `signoff/pending` holds `classe_stage:spec:*` rows only while their items fail (the layout is missing), and `signoff run` checks that; unbuilt parts are `wicpa:todo:ITEM` rows; `signoff lock` passes in `.ci/run` |
 | R10 | the later releases stand as open rows and hold back the first release | held: rows wicpa:todo:vga_driver and wicpa:todo:classe_diff |
