@@ -25,3 +25,6 @@ $S --draft --generator gen_v3.sp --set sfly=25 wqn=20 wqp=40 sdec=50 --settle 20
 # v4 and v5 on the driver sizes of driver/README.md
 $S --driver-netlist driver/nets/chosen.spice --generator gen_v4.sp --set sfly=25 wqn=20 wqp=40 lk=3.5 --settle 150 --measure 20 --corner ss_lv_hot ss_lv_cold ff_lv_hot ff_hv_cold ff_hv_hot ss_hv_cold
 $S --driver-netlist driver/nets/chosen.spice --generator gen_v5.sp --set $V1 lk=3.5 --settle 150 --measure 20 --corner ss_lv_hot ss_lv_cold ff_lv_hot ff_hv_cold ff_hv_hot ss_hv_cold
+
+# d1: DRAIN's peaks rectified into a reservoir, series pass to GC (first-draft chain)
+$S --draft --generator gen_d1.sp --set wd=20 svr=30 wpass=40 sdec=50 lk=3.5 --corner $FOUR

@@ -14,6 +14,8 @@ HERE = Path(__file__).resolve().parent
 DRIVER_SCALE: list[str] = []
 DRIVER_FILE: list[Path] = []
 DRAFT: list[bool] = []
+# the generator's ports and the stage's nets they join
+PIN_NETS = {"CK": "G", "CKB": "N4", "DRAIN": "DRAIN"}
 FIGURES = ["pout_dbm", "de_pct", "pae_pct", "vds_sw_max", "vds_cas_max", "pstage_mw", "pdriver_mw",
            "g_min_v", "g_max_v", "g_duty_pct", "gc_avg_v", "gc_max_v", "gc_min_v", "gc_tau_periods", "points"]
 REST = ["idrain_ua", "vg_rest_mv", "idriver_ua"]
@@ -46,7 +48,8 @@ def stage_netlist(generator: str, values: dict, extracted: str | None) -> str:
             sys.exit(f"study: {extracted}: no port list D G GC S B")
         tail = pair
     driver = (DRIVER_FILE[0] if DRIVER_FILE else ROOT / "build/netlist/classe_driver.spice").read_text()
-    n4 = " CKB" in re.search(r"^\.subckt classe_gcbias .*$", generator, re.M).group(0)
+    ports = re.search(r"^\.subckt classe_gcbias (.*)$", generator, re.M).group(1).split()
+    n4 = "CKB" in ports
     if DRAFT:
         # the first-draft driver without its cascode gate pump, GB made a port and named N4
         draft = re.search(r"^\.subckt classe_driver_draft .*?^\.ends\n", stage, re.M | re.S).group(0)
@@ -77,7 +80,7 @@ def stage_netlist(generator: str, values: dict, extracted: str | None) -> str:
         sys.exit(f"study: generator parameters without a value: {left}")
     top = (".subckt classe_stage RFIN EN VDD DRAIN OUT VSS\n"
            + ("XDRV RFIN EN VDD G VSS N4 classe_driver\n" if n4 or DRAFT else "XDRV RFIN EN VDD G VSS classe_driver\n")
-           + ("XGCB G EN VDD GC VSS N4 classe_gcbias\n" if n4 else "XGCB G EN VDD GC VSS classe_gcbias\n")
+           + "XGCB " + " ".join(PIN_NETS.get(p, p) for p in ports) + " classe_gcbias\n"
            + body + ".ends\n")
     return "\n".join([top, driver, gen, tail])
 

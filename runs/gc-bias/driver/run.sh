@@ -29,3 +29,4 @@ done
 for net in ideal_d45_e50 ideal_d50_e50 ideal_d50_e100 ideal_d55_e50 ideal_d55_e100 ideal_d60_e50; do
   study --driver-netlist nets/$net.spice --corner $LV
 done
+study --driver-netlist nets/chosen_w8.spice --corner $LV

@@ -186,7 +186,11 @@ has no row on G's high level. A resized cell (`runs/gc-bias/driver`: header twic
 nfet halved, last pfet cut to 32 fingers, one more finger on the second pfet) carries the stage
 with an ideal 2.1 V GC at all 13 corners (9.55 dBm at least) at 4.98 mW at ss, 1.35 V, 125 C,
 but one finger less on the second pfet drops ss, 1.35 V, -40 C to 7.45 dBm, and a pump on G
-or N4 stops G from falling (attempts 1 and 2). So the stage stays on the first-draft driver.
+or N4 stops G from falling (attempts 1 and 2). Drawn and extracted, the resized cell settles
+at every corner and takes 4.81 to 6.95 mW at 1.35 V, 125 C, but it still does not switch at
+ss, 1.35 V, -40 C and G falls only to 0.60 V at ss, 1.35 V, 125 C
+(`runs/gc-bias/driver/extracted.txt`). So the cell keeps its sizes and the stage stays on the
+first-draft driver.
 
 With the extracted pair and an ideal, stiff 2.4 V GC on the first-draft chain the weak corner
 gives 8.71 dBm, 35.2 % drain efficiency and 22.6 % PAE (`runs/gc-bias/extracted_ideal.txt`).

@@ -32,6 +32,7 @@ waveform ranges of a kept run.
 | gen_v4.sp | plates on the driver cell's G and N4 | as v3, with the VDD/2-referenced sensor of the tripler runs |
 | gen_v5.sp | as v1 | as v1, with the VDD/2-referenced sensor |
 | tripler/gen_t1.sp | two cross-coupled stages on G and GB | a thick pfet pass device from the pump's reservoir |
+| gen_d1.sp | none: DRAIN's peaks through a thick nfet diode into a reservoir | as t1, a pass device from the reservoir |
 
 Every doubler is cross-coupled: two lvt nfets restore the top plates to the supply and two lvt
 pfets (n-well on GC) pass the higher plate to GC. The decoupling XCGC is a cap_mim_m3_1 of side
@@ -90,6 +91,8 @@ The candidates (20 periods settled and 40 measured unless noted):
 | v4, resized driver, 150 periods settled | ff, 1.65 V, -40 C | 12.44 | 38.8 | 1.71 | 2.50 | 2.27 to 2.81 | 4.1 | 12.0 |
 | v5, resized driver, 150 periods settled | ss, 1.35 V, 125 C | 5.72 | 14.6 | 0.71 | 1.47 | 1.42 to 1.54 | 3.4 | 5.3 |
 | v5, resized driver, 150 periods settled | ff, 1.65 V, -40 C | 12.60 | 38.3 | 1.73 | 2.51 | 2.29 to 2.79 | 4.0 | 13.3 |
+| d1, first-draft chain | ss, 1.35 V, 125 C | 2.11 | 6.0 | 0.57 | 1.27 | 1.23 to 1.30 | 0.9 | 9.2 |
+| d1, first-draft chain | ff, 1.65 V, -40 C | 12.95 | 36.5 | 1.90 | 2.55 | 2.07 to 2.96 | 13.2 | 14.9 |
 | t1, 200 periods settled | ss, 1.35 V, 125 C | | 26.8 | 1.49 | 2.36 | 2.29 to 2.44 | 66.8 | 11.1 |
 | t1, 200 periods settled | ff, 1.65 V, -40 C | | 32.8 | 1.91 | 2.72 | 2.51 to 2.93 | 14.3 | 21.7 |
 
@@ -110,6 +113,9 @@ What the runs show:
   the level (2.36 V settled) but its switches are too slow for the half period, and a pump that
   approaches in four periods would need flying capacitors of 4 pF or more with switches of
   about 250 um, which would load G beyond what the driver gives.
+- A rectifier from DRAIN (d1, which takes DRAIN rather than a clock) does not start at 1.35 V:
+  with GC at VDD the drain's peaks stay too low to lift the reservoir past GC, and the stage
+  stays at 2.1 dBm. The same was seen in `runs/driver-study`.
 - The clock-gated v1 burns 2.4 mW in its own plate drivers at 1.35 V, and v3's header saves
   nothing against the first-draft clamp at 1.65 V (19.0 against 18.2 mW at ff, 1.65 V, 125 C),
   because the plates keep swinging on G and GB.

@@ -108,6 +108,20 @@ the stage's pdriver on the schematic, not the driver's own drive bench.
 - The real cascode gate generators. Every figure here uses the ideal 2.1 V source.
 - Monte Carlo samples, and pin other than -3 dBm.
 
+## The chosen sizes on the extracted cell
+
+The cell's layout needs an even number of fingers, so XP2 was drawn as 8 fingers of 4.375 um
+(35 um, as 7 of 5 um; the stage's figures with `nets/chosen_w8.spice` match those of
+`nets/chosen.spice` within 0.05 dB at ss and tt, 1.35 V, -40 C, ss and ff, 1.35 V, 125 C). In a
+scratch copy with those sizes in `wicpa/sizing/driver.py`, `make schematic netlist layout` and
+`signoff run signoff/classe_driver.toml` gave DRC, LVS and extraction clean (15,096 um2) and the
+figures in `extracted.txt`. Settling now holds at every corner (1.28 to 2.73 periods) and the
+power is lower (4.81, 6.25 and 6.95 mW at ss, tt and ff, 1.35 V, 125 C, against 5.43, 6.57 and
+7.19), but the extracted chain still does not switch at ss, 1.35 V, -40 C, and at ss, 1.35 V,
+125 C G now falls only to 0.60 V (0.28 V before) with an 85 % duty, and the falls at ss, 1.65 V,
+125 C and tt, 1.35 V, 125 C are 82.5 and 81.5 ps against 80. The halved last nfet has too
+little margin once the wiring is on N4 and G, so the change is not taken into the cell.
+
 ## Files
 
 | file | content |
@@ -116,4 +130,5 @@ the stage's pdriver on the schematic, not the driver's own drive bench.
 | `wave.py` | G and chain waveforms of a kept run (levels, duty, 10-90 % edges) |
 | `search.py` | the finger search |
 | `variants.txt` | the size changes of each netlist in `nets/` |
+| `extracted.txt` | the driver's own bench on the extracted cell with the chosen sizes |
 | `run.sh`, `results.txt` | the runs quoted above and their printed lines |
