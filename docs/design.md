@@ -170,6 +170,13 @@ period. So for 20 pF of decoupling and four periods, each flying capacitor must 
 20 pF / (2 x 4) = 2.5 pF even with ideal switches, and in practice 4 pF with about 250 um
 pfets, whose gates load G as much as the switch does.
 
+What the generator must be follows from runs with an ideal source behind a resistance
+(`runs/gc-bias/thevenin.sh`). The ripple depends on the decoupling alone (0.27 to 0.57 V with
+5 pF even at 30 ohm), and 20 pF brings MID to 1.80 V at ff, 1.65 V. With 20 pF the approach is
+R (20.1 + 1.13 pF), 5.2 periods at 100 ohm by hand against 5.6 measured, so four periods ask
+for at most 78 ohm, which is 2.6 pF a flying capacitor with ideal switches and about four to
+seven times that with the switches these pumps had.
+
 | candidate | GC at ss, 1.35 V, 125 C | approach | MID peak at ff, 1.65 V, -40 C | extra VDD power |
 |---|---|---|---|---|
 | ideal 2.4 V, driver cell | 2.40 V | none | 1.47 V | none |

@@ -133,6 +133,34 @@ draft chain, ss, 1.35 V, 125 C): feed 2.4, 3.45 and 5 nH at Q 2 and 3 with C0 as
 7.57 to 8.75 dBm, against 8.71 dBm as built (3.45 nH, Q 2). Only L0 moves with Q here, so the
 Q 3 runs are off resonance. C0 was not retuned with them.
 
+## What a generator must be
+
+`thevenin.sh` (`thevenin.txt`, `gen_thevenin.sp`) replaces the generator by an ideal source
+that steps from VDD to its level at the start, behind an output resistance, with MIM
+decoupling on GC, on the first-draft chain:
+
+| corner | decoupling | output resistance, ohm | Pout, dBm | PAE, % | MID peak, V | GC range, V | approach, periods |
+|---|---|---|---|---|---|---|---|
+| ss, 1.35 V, 125 C, 2.4 V | 5.0 pF | 30 | 9.77 | 27.6 | 1.54 | 2.26 to 2.53 | 0.5 |
+| ss, 1.35 V, 125 C, 2.4 V | 5.0 pF | 300 | 9.80 | 27.9 | 1.57 | 2.26 to 2.52 | 3.7 |
+| ss, 1.35 V, 125 C, 2.4 V | 20 pF | 30 | 9.94 | 28.5 | 1.50 | 2.36 to 2.44 | 1.8 |
+| ss, 1.35 V, 125 C, 2.4 V | 20 pF | 100 | 9.94 | 28.5 | 1.50 | 2.34 to 2.43 | 5.6 |
+| ss, 1.35 V, 125 C, 2.4 V | 20 pF | 300 | 9.83 | 28.3 | 1.48 | 2.05 to 2.40 | 13.6 |
+| ff, 1.65 V, -40 C, 2.7 V | 5.0 pF | 30 | 13.03 | 36.7 | 1.87 | 2.43 to 3.00 | 0.4 |
+| ff, 1.65 V, -40 C, 2.7 V | 20 pF | 30 | 13.13 | 37.6 | 1.79 | 2.64 to 2.79 | 1.2 |
+| ff, 1.65 V, -40 C, 2.7 V | 20 pF | 100 | 13.14 | 37.7 | 1.80 | 2.63 to 2.79 | 4.2 |
+| ff, 1.65 V, 125 C, 2.55 V | 5.0 pF | 30 | 11.88 | 30.1 | 1.86 | 2.31 to 2.81 | 0.4 |
+| ff, 1.65 V, 125 C, 2.55 V | 20 pF | 100 | 12.04 | 31.2 | 1.80 | 2.48 to 2.63 | 4.3 |
+
+The ripple is set by the decoupling alone: even 30 ohm leaves 0.27 to 0.57 V with 5 pF, and
+20 pF brings it to 0.08 to 0.16 V and MID to 1.80 V at 1.65 V. The approach is the output
+resistance against the decoupling and the gate: by hand, 100 ohm x (20.1 pF of MIM + 1.13 pF of
+gate) = 2.1 ns, 5.2 periods, against 5.6 measured at ss, 1.35 V, 125 C. Four periods with
+20 pF therefore ask for at most about 78 ohm. A cross-coupled pump gives 1/(2 f Cf) at best,
+so that is 2.6 pF a flying capacitor with ideal switches, and the doublers and the tripler
+here came out four to seven times above 1/(2 f Cf), which puts a pump that meets it at 10 pF
+or more of flying capacitance, with switches and plate drivers to match.
+
 ## Not run
 
 No candidate was run at all 13 corners except t1 (`tripler/README.md`), none with mismatch
