@@ -163,12 +163,10 @@ A cross-coupled doubler transfers charge twice a period, so its output resistanc
 and the 1.13 pF gate the time constant is 1.0 ns, 2.4 periods. The doubler on the first-draft
 chain's G and GB approached in 10.8 periods (63 % point, ss, 1.35 V, 125 C), four to five times
 slower, and held GC at 2.0 to 2.1 V rather than near 2 VDD. Its top plates do not return to
-VDD within a half period: in the clock-gated doubler PA fell to 0.97 V against 1.35 V. The tripler's hand
-calculation, 1/(f Cf) = 201 ohm with 2.04 pF, against 1.45 kohm measured on ideal clocks, shows
-the same cause, a 40 um lvt pfet with the flying capacitor being 370 ps against a 205 ps half
-period. So for 20 pF of decoupling and four periods, each flying capacitor must be at least
-20 pF / (2 x 4) = 2.5 pF even with ideal switches, and in practice 4 pF with about 250 um
-pfets, whose gates load G as much as the switch does.
+VDD within a half period: in the clock-gated doubler PA fell to 0.97 V against 1.35 V. The
+tripler's hand calculation, 1/(f Cf) = 201 ohm with 2.04 pF, against 1.45 kohm measured on
+ideal clocks, shows the same cause: a 40 um lvt pfet with the flying capacitor takes 370 ps
+against a 205 ps half period, and wider switches load the plates' drivers in turn.
 
 What the generator must be follows from runs with an ideal source behind a resistance
 (`runs/gc-bias/thevenin.sh`). The ripple depends on the decoupling alone (0.27 to 0.57 V with
