@@ -149,8 +149,8 @@ stage keeps the first-draft driver and its doubler, and the bench keeps its 165 
 attempts are written up in `runs/gc-bias/attempts`.
 
 GC carries no DC load (an ideal 2.4 V source supplies 0.24 uA on average), but the cascode's
-gate charge swings every period. By hand, with the model card's 11.6 nm oxide (2.97 fF/um2)
-the 760 by 0.5 um gate holds 1.13 pF, and each overlap is 0.21 pF (cgdo 0.275 fF/um). Turning
+gate charge swings every period. In a hand calculation with the model card's 11.6 nm oxide
+(2.97 fF/um2) the 760 by 0.5 um gate holds 1.13 pF, and each overlap is 0.21 pF (cgdo 0.275 fF/um). Turning
 the cascode off releases about 1.13 pF x 1.3 V of channel charge, and DRAIN's 3.5 V swing
 couples 0.21 pF x 3.5 V through the drain overlap, 2.2 pC in all. On 5 pF of decoupling that is
 0.35 V of ripple. The runs show 0.22 V (ss, 1.35 V, 125 C, settled) to 0.56 V (ff, 1.65 V,
@@ -171,7 +171,7 @@ against a 205 ps half period, and wider switches load the plates' drivers in tur
 What the generator must be follows from runs with an ideal source behind a resistance
 (`runs/gc-bias/thevenin.sh`). The ripple depends on the decoupling alone (0.27 to 0.57 V with
 5 pF even at 30 ohm), and 20 pF brings MID to 1.80 V at ff, 1.65 V. With 20 pF the approach is
-R (20.1 + 1.13 pF), 5.2 periods at 100 ohm by hand against 5.6 measured, so four periods ask
+R (20.1 + 1.13 pF), 5.2 periods at 100 ohm in a hand calculation against 5.6 measured, so four periods ask
 for at most 78 ohm, which is 2.6 pF a flying capacitor with ideal switches and about four to
 seven times that with the switches these pumps had.
 

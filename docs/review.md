@@ -22,7 +22,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | held on the driver cell, outside CI: its supply is gated by the header XH (0.25 um long, against leakage) and bench `driver_off` measures 0.0041 uA at most at the 125 C corners, row off_current at most 2 uA (`signoff run signoff/classe_driver.toml`); the stage's own bench off is step 8 |
 | S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the stage's schematic (bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples, `signoff run signoff/classe_stage.toml`) and on the extracted driver cell, outside CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.21 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage (worst 3.23 V, `signoff run signoff/classe_stage.toml`). The 5 V figure is the kit's: the SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model Information, gives 0 to 5.0 V across the capacitor (`runs/mim-cap`). The drawn series stack is the cell mim_s2_21p435 (bench mim_cap); the stage's layout is step 6 |
-| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `settle` fits the bias node's time constant (row settling, at most 4 periods), 1.55 periods at tt on the schematic and 1.74 extracted, against 1.39 by hand (`runs/driver-settling`), but on the extracted cell the chain does not switch at ss, 1.35 V, -40 C, and the row is missed there (4.40 periods) (row wicpa:todo:classe_driver); the stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
+| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `settle` fits the bias node's time constant (row settling, at most 4 periods), 1.55 periods at tt on the schematic and 1.74 extracted, against 1.39 in a hand calculation (`runs/driver-settling`), but on the extracted cell the chain does not switch at ss, 1.35 V, -40 C, and the row is missed there (4.40 periods) (row wicpa:todo:classe_driver); the stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
 
 ## The second review's cases, as they hold for the plan
 

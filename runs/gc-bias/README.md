@@ -154,7 +154,7 @@ decoupling on GC, on the first-draft chain:
 
 The ripple is set by the decoupling alone: even 30 ohm leaves 0.27 to 0.57 V with 5 pF, and
 20 pF brings it to 0.08 to 0.16 V and MID to 1.80 V at 1.65 V. The approach is the output
-resistance against the decoupling and the gate: by hand, 100 ohm x (20.1 pF of MIM + 1.13 pF of
+resistance against the decoupling and the gate: a hand calculation gives 100 ohm x (20.1 pF of MIM + 1.13 pF of
 gate) = 2.1 ns, 5.2 periods, against 5.6 measured at ss, 1.35 V, 125 C. Four periods with
 20 pF therefore ask for at most about 78 ohm. A cross-coupled pump gives 1/(2 f Cf) at best,
 so that is 2.6 pF a flying capacitor with ideal switches, and the doublers and the tripler
