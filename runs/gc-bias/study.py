@@ -11,7 +11,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-DRIVER_SCALE: list[str] = []
 DRIVER_FILE: list[Path] = []
 DRAFT: list[bool] = []
 # the generator's ports and the stage's nets they join
@@ -51,7 +50,7 @@ def stage_netlist(generator: str, values: dict, extracted: str | None) -> str:
     ports = re.search(r"^\.subckt classe_gcbias (.*)$", generator, re.M).group(1).split()
     n4 = "CKB" in ports
     if DRAFT:
-        # the first-draft driver without its cascode gate pump, GB made a port and named N4
+        # the first-draft driver without its cascode gate pump; GB as its last port, on the stage's N4
         draft = re.search(r"^\.subckt classe_driver_draft .*?^\.ends\n", stage, re.M | re.S).group(0)
         for name in ("XCP1", "XCP2", "XQ1", "XQ2", "XQ3", "XQ4", "XK", "XK2", "XRPU", "XGCD", "XCGC"):
             draft = draft.replace(statement(draft, name), "")
@@ -64,14 +63,6 @@ def stage_netlist(generator: str, values: dict, extracted: str | None) -> str:
                                 driver, flags=re.M)
         if count != 1:
             sys.exit("study: the driver's port list is not RFIN EN VDD G VSS")
-    for item in DRIVER_SCALE:
-        name, factor = item.split("=")
-        block = statement(driver, name)
-        m = re.search(r"mult=(\d+) m=(\d+)", block)
-        if not m:
-            sys.exit(f"study: no mult on {name}")
-        n = max(1, round(int(m.group(1)) * float(factor)))
-        driver = driver.replace(block, block.replace(m.group(0), f"mult={n} m={n}"))
     gen = generator
     for key, value in values.items():
         gen = gen.replace("{" + key + "}", value if isinstance(value, str) else f"{value:g}")
@@ -137,11 +128,9 @@ def main() -> int:
     ap.add_argument("--bench-set", nargs="*", default=[], help="bench .param lines, NAME=VALUE")
     ap.add_argument("--rest", action="store_true", help="bench rest (EN high, no carrier) in place of tran")
     ap.add_argument("--keep", action="store_true")
-    ap.add_argument("--draft", action="store_true", help="the first-draft driver's chain, its GB as N4")
+    ap.add_argument("--draft", action="store_true", help="the first-draft driver's chain, its GB on the stage's N4")
     ap.add_argument("--driver-netlist", help="subckt classe_driver RFIN EN VDD G VSS from this file")
-    ap.add_argument("--driver", nargs="*", default=[], help="driver arrays scaled, NAME=FACTOR")
     args = ap.parse_args()
-    DRIVER_SCALE.extend(args.driver)
     if args.driver_netlist:
         DRIVER_FILE.append(Path(args.driver_netlist).resolve())
     if args.draft:
@@ -167,7 +156,7 @@ def main() -> int:
             sys.exit(f"study: no .param {key} in the bench")
     (work / "benches/tran.sp").write_text(deck)
     found = run(work, args.corner, "rest" if args.rest else "tran")
-    label = " ".join([f"{k}={v}" for k, v in values.items() if DEFAULTS.get(k) != v] + args.driver
+    label = " ".join([f"{k}={v}" for k, v in values.items() if DEFAULTS.get(k) != v]
                      + ([Path(args.driver_netlist).stem] if args.driver_netlist else [])) or "defaults"
     for corner, values in found.items():
         row = " ".join(f"{f}={'none' if values[f] is None else f'{values[f]:.6g}'}"

@@ -1,4 +1,5 @@
-tran: class E stage at f0 into 50 ohm, driven from a 50 ohm source
+tran_study: a copy of benches/tran.sp with {nset} periods settled and {nmeas} measured, for study.py
+* Adds G's and GC's figures; the MIM list keeps the series stack only (the runs change the rest).
 * Off-block: feed Lfeed and resonator L0 as ideal inductors with series resistance omega L / qind.
 * The stage current enters DRAIN through the feed from Vpa; the driver and the cascode gate take
 * VDD from Vdd, both at vdd.  Pin is the source's available power: vs^2 / (8 x 50 ohm).
