@@ -69,3 +69,16 @@ def test_ports_are_on_metal1_in_order():
     tcl = SwitchArray("nfet_g5v0d10v5", 5, 0.5, 4).draw("ports").script()
     assert re.findall(r"label (\S+) c metal1\n\s*port make (\d)", tcl) == [
         ("D", "1"), ("G", "2"), ("S", "3"), ("B", "4")]
+
+
+def test_nfet_without_tap_draws_no_body_strip():
+    tcl = SwitchArray("nfet_01v8", 1.0, 0.15, 2, tap="none").draw("untapped").script()
+    assert not _painted(tcl, tech.DEVICES["nfet_01v8"]["tap"])
+    assert "port make" in tcl and "label B " not in tcl
+
+
+def test_pfet_without_tap_draws_its_well_and_no_body_port():
+    tcl = SwitchArray("pfet_01v8", 1.0, 0.15, 2, tap="none").draw("untapped").script()
+    assert not _painted(tcl, tech.DEVICES["pfet_01v8"]["tap"])
+    assert _painted(tcl, tech.DEVICES["pfet_01v8"]["well"])
+    assert "label B " not in tcl

@@ -224,7 +224,9 @@ class SwitchArray:
         c.port("D", top, *at["drain_comb"])
         c.port("G", tech.M1, *at["rail_l"])
         c.port("S", top, *at["source_comb"])
-        c.port("B", tech.M1, *at["tap_m1"])
+        # without a tap the body (the substrate, or a pfet's n-well) is left to the level above
+        if at["tap_m1"] is not None:
+            c.port("B", tech.M1, *at["tap_m1"])
         return c
 
     def place(self, cell: Cell, ox: int, oy: int) -> dict[str, tuple[int, int, int, int]]:
