@@ -2,7 +2,7 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS = signoff/primitives.toml signoff/classe_stage.toml
+CONFIGS = signoff/primitives.toml signoff/classe_driver.toml signoff/classe_stage.toml
 export OMP_NUM_THREADS = 1
 
 .PHONY: all setup size schematic layout netlist test signoff clean

@@ -8,7 +8,7 @@ KIT = "sky130_fd_pr"
 NOTE = "Written by wicpa schematic from the sizing record (wicpa.blocks.classe_stage); do not edit"
 
 DRAFT_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("GC", "out"), ("VSS", "inout")]
-DRIVER_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("G", "out"), ("VSS", "inout")]
+DRIVER_PORTS = [("RFIN", "in"), ("EN", "in"), ("READY", "in"), ("VDD", "inout"), ("G", "out"), ("VSS", "inout")]
 STAGE_PORTS = [("RFIN", "in"), ("EN", "in"), ("VDD", "inout"), ("DRAIN", "inout"), ("OUT", "inout"),
                ("VSS", "inout")]
 
@@ -64,27 +64,37 @@ DRAFT = [
     ("XCGC", cap("GC", "VSS")),
 ]
 
-# classe_driver: enable and gated supply VDRV, AC-coupled input biased from a replica of the first
-# inverter whose n-side is relatively stronger, so that N1 rests under the first trip point and G
-# (an even number of inversions on) rests low; four inverters; G pulled low with EN low
+# classe_driver: the front (replica-biased input and three inverters) on VFRONT, switched by EN;
+# the last inverter on VDRV, whose header turns on slowly once EN and READY are both high, so that
+# G's swing ramps up over several carrier periods; G and VDRV held low until then
 DRIVER = [
     ("XE1", mos("ENB", "EN", "VDD", "VDD")),
     ("XE2", mos("ENB", "EN", "VSS", "VSS")),
-    ("XH", mos("VDRV", "ENB", "VDD", "VDD")),
+    ("XHF", mos("VFRONT", "ENB", "VDD", "VDD")),
+    ("XCF", mos("VSS", "VFRONT", "VSS", "VSS")),
+    ("XA1", mos("OFF", "EN", "VDD", "VDD")),
+    ("XA2", mos("OFF", "READY", "VDD", "VDD")),
+    ("XA3", mos("NS", "EN", "VSS", "VSS")),
+    ("XA4", mos("OFF", "READY", "NS", "VSS")),
+    ("XRS", res("OFF", "HG", "VSS")),
+    ("XCM", cap("HG", "VDRV")),
+    ("XH", mos("VDRV", "HG", "VDD", "VDD")),
     ("XCV", mos("VSS", "VDRV", "VSS", "VSS")),
+    ("XVD", mos("VDRV", "HG", "VSS", "VSS")),
     ("XCIN", cap("RFIN", "N1")),
     ("XRB", res("NB", "N1", "VSS")),
-    ("XPB", mos("NB", "NB", "VDRV", "VDRV")),
+    ("XPB", mos("NB", "NB", "VFRONT", "VFRONT")),
     ("XNB", mos("NB", "NB", "VSS", "VSS")),
-    ("XP1", mos("N2", "N1", "VDRV", "VDRV")),
+    ("XP1", mos("N2", "N1", "VFRONT", "VFRONT")),
     ("XN1", mos("N2", "N1", "VSS", "VSS")),
-    ("XP2", mos("N3", "N2", "VDRV", "VDRV")),
+    ("XP2", mos("N3", "N2", "VFRONT", "VFRONT")),
     ("XN2", mos("N3", "N2", "VSS", "VSS")),
-    ("XP3", mos("N4", "N3", "VDRV", "VDRV")),
+    ("XP3", mos("N4", "N3", "VFRONT", "VFRONT")),
     ("XN3", mos("N4", "N3", "VSS", "VSS")),
     ("XP4", mos("G", "N4", "VDRV", "VDRV")),
     ("XN4", mos("G", "N4", "VSS", "VSS")),
-    ("XGD", mos("G", "ENB", "VSS", "VSS")),
+    ("XN1H", mos("N1", "OFF", "VSS", "VSS")),
+    ("XGD", mos("G", "OFF", "VSS", "VSS")),
 ]
 
 STAGE = [
