@@ -29,9 +29,10 @@ Xpair d g gc 0 0 cas_400_760_gl
 
 .control
 set num_threads=1
-* 20 periods settle five of the 4-period limit on the bias time constants; 10 are measured
-let nset = 20
-let nmeas = 10
+* 15 periods settle more than five of the bias time constants (at most 2.7 periods in the
+* sign-off run of runs/benchmark.md); 8 are measured
+let nset = 15
+let nmeas = 8
 let periods = nset + nmeas
 let t1 = nset * period
 let t2 = periods * period

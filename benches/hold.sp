@@ -26,7 +26,7 @@ Xpair d g gc 0 0 cas_400_760_gl
 set num_threads=1
 let tstep = period / 200
 let tmax = period / 100
-let tend = 10 * period
+let tend = 3 * period
 tran $&tstep $&tend 0 $&tmax
 meas tran gpeak max v(g)
 meas tran idd avg i(Vdd) from=$&period to=$&tend

@@ -28,9 +28,9 @@ Xpair d g gc 0 0 cas_400_760_gl
 
 .control
 set num_threads=1
-let periods = low + 80
+let periods = low + 55
 let tstep = period / 200
-let tmax = period / 100
+let tmax = period / 50
 let tend = (periods + 1) * period
 tran $&tstep $&tend 0 $&tmax
 

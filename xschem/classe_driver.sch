@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=RB W=0.35 L=0.7 model=res_hig
 C {devices/lab_pin.sym} 600 630 0 0 {name=l52 lab=N1}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l53 lab=NB}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=PB W=10.5 L=0.35 nf=1 mult=2 ad=1.5225 pd=10.79 as=1.5225 ps=10.79 nrd=0.027619047619 nrs=0.027619047619 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=PB W=8.5 L=0.35 nf=1 mult=2 ad=1.2325 pd=8.79 as=1.2325 ps=8.79 nrd=0.0341176470588 nrs=0.0341176470588 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l55 lab=NB}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l56 lab=NB}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l57 lab=VFRONT}

@@ -22,7 +22,7 @@ ARRAYS = {
     "XCV": ("nfet_01v8", 5.0, 80, 4.0),
     "XVD": ("nfet_01v8", 1.0, 4, 0.15),
     # replica of the first inverter, relatively stronger n-side: N1 rests under its trip point
-    "XPB": ("pfet_01v8_lvt", 10.5, 2, 0.35),
+    "XPB": ("pfet_01v8_lvt", 8.5, 2, 0.35),
     "XNB": ("nfet_01v8_lvt", 7.5, 2, 0.15),
     # chain: three inverters on VFRONT, the last on VDRV
     "XP1": ("pfet_01v8_lvt", 5.0, 6, 0.35),

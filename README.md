@@ -1,12 +1,12 @@
 # wicpa
 
 A Python library of SKY130 layout primitives for RF power amplifiers (multi-finger switch
-arrays, cascode pairs and power straps; later cap_mim_m3_1 arrays and guard rings), and the
-power-amplifier blocks built from them. The first release is one laid-out class E output stage
+arrays, cascode pairs, power straps, cap_mim_m3_1 arrays with series stacks, p-tap and deep
+n-well guard rings and poly resistors), and the power-amplifier blocks built from them. The first release is one laid-out class E output stage
 with its driver at 2.44 GHz into 50 ohm, for 2.4 GHz sensor-node transmitters on a 1.35-1.65 V
 rail, -40 to 125 C, signed off over corners and mismatch after extraction. The specification is
-locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml` and
-`signoff/primitives.limits.toml`.
+locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml`,
+`signoff/classe_gcbias.limits.toml` and `signoff/primitives.limits.toml`.
 
 ## What is built today
 
@@ -33,12 +33,14 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   in the stage yet (rows wicpa:todo:classe_gcbias and wicpa:todo:classe_stage).
 
 - The driver cell `classe_driver` (`xschem/classe_driver.sch`, layout from
-  `wicpa/blocks/classe_driver.py`), with its own configuration `signoff/classe_driver.toml` and
-  benches `drive`, `driver_rest`, `driver_off` and `settle`. DRC, LVS and extraction pass, but its
-  run ends SIGNOFF FAIL: the power row is not met, and at ss, 1.35 V, -40 C the extracted chain does
-  not switch (`docs/design.md`, Driver cell). The power row is recorded as out of reach for an
-  inverter chain into the stage's 400 um switch (`runs/driver-power`). It is not in `make signoff`
-  or CI (row wicpa:todo:classe_driver).
+  `wicpa/blocks/classe_driver.py`, ports RFIN EN READY VDD G VSS), signed off in CI by
+  `signoff/classe_driver.toml` with benches `drive`, `hold`, `ready`, `driver_rest` and
+  `driver_off`. Until READY rises no carrier reaches G, and after it G's swing ramps up over
+  several carrier periods. Its run ends SIGNOFF OPEN: the power row is out of reach for an
+  inverter chain into the 400 um switch (`runs/driver-power`), and at ss, 1.35 V, -40 C the
+  extracted chain does not switch G (`runs/driver-cell/attempts`). With R and C extracted (the
+  sign-off extracts capacitance only, for its cost) the chain misses its rows at more corners
+  (`runs/driver-cell`). The stage is not on the cell yet (row wicpa:todo:classe_stage).
 
 Everything else of the specification (the layout of the stage, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
@@ -63,8 +65,8 @@ failed is on the pending list, and is not signed off.
 
 Each installs the package, KLayout's Python module and pytest on first use, in a virtual
 environment under `build/venv`. `make signoff` counts the guard rings (`make check-rings`),
-signs off the primitives (SIGNOFF PASS) and the stage, whose run ends SIGNOFF OPEN while its
-layout is missing; only SIGNOFF PASS is signed off. `.ci/run` runs the tests, builds every
+signs off the primitives (SIGNOFF PASS), the driver cell and the stage, whose runs end SIGNOFF
+OPEN with what fails on `signoff/pending`; only SIGNOFF PASS is signed off. `.ci/run` runs the tests, builds every
 layout and netlist, counts the rings, runs `signoff run` on each configuration (from a clean
 clone, with an empty HOME) and prints `signoff/pending`.
 
@@ -80,7 +82,8 @@ clone, with an empty HOME) and prints `signoff/pending`.
     wicpa/blocks/         classe_stage: the schematics from the record; classe_driver: its layout
     wicpa/xschem.py       xschem schematics written from Python, netlisted in batch
     xschem/               the generated schematics and symbols (do not edit; `make schematic`)
-    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), gate_path, mim_cap, res_value, tran, rest
+    benches/              ngspice decks: switch_ron, stack_ron, pair_charge (with charge.py), gate_path, mim_cap, res_value, tran, rest,
+                      and the driver's drive (drive.py), hold, ready (ready.py), driver_rest, driver_off
     signoff/              signoff configurations, the locked limits, pending
     docs/design.md        the design study;  docs/primitives.md  the primitive cells
     docs/review.md        the review table

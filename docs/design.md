@@ -244,87 +244,95 @@ width (`taper` in `wicpa/sizing/stage.py`), so a narrower switch saves driver po
 
 ## Driver cell
 
-`classe_driver` (ports RFIN, EN, VDD, G, VSS) is laid out and run as a cell of its own
-(`signoff/classe_driver.toml`). Its sizes are in `wicpa/sizing/driver.py` and come from
-`runs/driver-study`.
+`classe_driver` (ports RFIN, EN, READY, VDD, G, VSS) is laid out and signed off as a cell of
+its own in CI (`signoff/classe_driver.toml`). Its sizes are in `wicpa/sizing/driver.py`, its
+netlist table in `wicpa/blocks/classe_stage.py` and its layout in `wicpa/blocks/classe_driver.py`.
+The stage does not use it yet (row wicpa:todo:classe_stage).
 
 | part | devices | role |
 |---|---|---|
 | XE1, XE2 | 2 x 1 um pfet, 2 x 0.5 um nfet | EN inverter, ENB |
-| XH | 120 x 5 um pfet, l 0.25 | header: VDRV from VDD while EN is high |
-| XCV | 40 x 5 um nfet, l 4 | VDRV decoupling, about 7 pF |
+| XHF, XCF | 80 x 5 um pfet (l 0.25); 16 x 5 um nfet, l 4 | front supply VFRONT while EN is high, and its decoupling |
+| XA1 to XA4 | 1 um devices, XA4 drawn without a tap | OFF = NAND(EN, READY) |
+| XRS, XCM | res_high_po 0.35 x 1 um; cap_mim_m3_1 20 x 20 um | the header's gate HG follows OFF slowly, with VDRV fed back onto it |
+| XH, XCV, XVD | 160 x 5 um pfet (l 0.2); 80 x 5 um nfet, l 4; 4 x 1 um nfet | last inverter's supply VDRV, its decoupling, VDRV held low while HG is high |
 | XCIN | cap_mim_m3_1, 10 x 10 um, 0.21 pF | RFIN to N1 |
-| XPB, XNB | 2 x 10.5 um lvt pfet (l 0.35), 2 x 7.5 um lvt nfet | replica of the first inverter, gate on drain (NB) |
-| XRB | res_high_po 0.35 x 0.7 um, 1.66 kohm | NB to N1 |
+| XPB, XNB | 2 x 8.5 um lvt pfet (l 0.35), 2 x 7.5 um lvt nfet | replica of the first inverter, gate on drain (NB), on VFRONT |
+| XRB | res_high_po 0.35 x 0.7 um | NB to N1 |
 | XP1, XN1 | 6 x 5 um lvt pfet (l 0.35), 2 x 7.5 um lvt nfet | first inverter, N1 to N2 |
-| XP2, XN2 | 6 x 5 um pfet, 4 x 3.75 um lvt nfet | N2 to N3 |
-| XP3, XN3 | 16 x 5 um pfet, 4 x 6.25 um lvt nfet | N3 to N4 |
-| XP4, XN4 | 40 x 5 um pfet, 12 x 5 um lvt nfet | N4 to G |
-| XGD | 2 x 1 um nfet | holds G low while EN is low |
+| XP2, XN2 | 8 x 5 um pfet, 6 x 3.75 um lvt nfet | N2 to N3 |
+| XP3, XN3 | 22 x 5 um pfet, 6 x 6.25 um lvt nfet | N3 to N4 |
+| XP4, XN4 | 50 x 5 um pfet, 12 x 5 um lvt nfet, on VDRV | N4 to G |
+| XN1H, XGD | 2 x 1 um nfets on OFF | N1 held low, G held low |
 
-The first inverter is not self-biased. N1 is held at the trip point of a replica whose n-side is
-relatively stronger (21/15 um against the first inverter's 30/15 um, both low Vt), so it rests
-under the first inverter's own trip point. N2 then rests high, and after three more
-inversions G rests low. The offset is set by a width ratio of like devices, so it tracks process
-and temperature. The carrier at N1 (about 0.35 V amplitude at -3 dBm) swamps it under drive. The nfets after the first inverter are low Vt as well, for the falling edges at 1.35 V and -40 C. The header is 0.25 um
-long because a 0.15 um header of 400 um let 11 uA through at ff, 1.65 V, 125 C with EN low
-(`signoff sim signoff/classe_driver.toml driver_off --schematic`, that earlier size).
+The first inverter is not self-biased. N1 sits at the trip point of a replica whose n-side is
+relatively stronger, so it rests under the first inverter's own trip point; N2 then rests high
+and G, four inversions on, rests low. The carrier at N1 (about 0.3 V of amplitude at -3 dBm)
+swamps that offset under drive.
 
-The bias node N1 has no Miller-divided feedback resistor. Its time constant is the replica's
-small-signal resistance plus XRB against the coupling MIM and the first inverter's gate. At tt
-this is (1.66 kohm + 0.16 kohm) x (0.207 pF + 0.106 pF) = 0.57 ns, or 1.39 carrier periods
-(`runs/driver-settling/hand.py`, which takes the replica's resistance from an operating point
-and the rest from the kit's model cards). Bench `settle` fits the same node at 1.55 periods at
-tt on the schematic and 1.74 on the extracted cell. The coupling capacitor against the 50 ohm source is 10 ps, and VDRV's
-decoupling against the header settles within one period in the same bench.
+READY and the soft start. The front (replica and the first three inverters) runs on VFRONT as
+soon as EN is high. Until READY, OFF is high: XN1H holds N1 low, so the front stops with N4 high
+and XN4 holding G low, and the last inverter's supply VDRV is held at VSS by XVD under a header
+that is off. When READY rises, OFF falls at once, but the header's gate HG falls through XRS
+(about 1.8 kohm) against XH's gate and the Miller capacitor XCM from VDRV. As the header turns
+on, VDRV's rise couples back onto HG and slows it, so VDRV and with it G's swing rise over
+several carrier periods rather than in one. G's swing starts 11 to 40 periods after READY,
+later at the slow corners, where the header's threshold lies further from VDD. The soft start
+is not applied when the carrier returns after a loss: in the stage with the extracted pair at
+ff, 1.65 V, -40 C, DRAIN - MID peaks at 3.38 V on the carrier's return, under the plan's 4.7 V,
+against 4.22 V for a full-swing start from rest (`runs/driver-cell`).
 
-Floorplan: nine columns, each with an nfet array under a pfet array drawn upside down, so that
-their drain combs face each other across a 3.2 um routing channel. The n-row's taps sit on one
-VSS bar and the p-row's on a VDD bar (EN inverter, header) and a VDRV bar (the chain). Metal2
-strips join each inverter's drains, metal2 lines carry each output to the next gate rail, and
-ENB runs on metal3 to XGD. The input MIM and XRB sit under the VSS bar. Every internal net is
-labelled.
+Bench `ready` holds READY low for three periods with the carrier on and then raises it. Each
+period's G extremes go to a table, and `benches/ready.py` reads the ramp as the periods from
+10 to 90 % of G's settled swing, between whole periods by straight lines. At tt in the sign-off
+run it reads 11.79 periods. The same run's G waveform (`wrdata` of v(g), swings taken per
+period in numpy) first reaches 10 % of its 1.58 V swing in the 24th period after READY and
+90 % in the 35th, a count of 11 whole periods. Bench `hold` gives G's peak while READY is low,
+and the planted fault ready_tied_high (the NAND takes EN in READY's place) fails its row.
 
-Results of `signoff run signoff/classe_driver.toml` (extracted driver and pair, capacitance only;
-12,530 um2 for the driver's box): DRC, LVS and extraction pass, and the run ends SIGNOFF FAIL.
+Results of `signoff run signoff/classe_driver.toml` (driver and pair extracted with
+capacitance only; 14,009 um2 for the driver's box; runs/benchmark.md gives its cost): DRC, LVS
+and extraction pass, the fault is caught, and the run ends SIGNOFF OPEN.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| rest_gate | at most 50 mV | 0.21 mV | ff, 1.65 V, 125 C |
-| rest_current | at most 10 uA | 0.092 uA | ff, 1.65 V, 125 C |
-| rest_gate_mc, rest_current_mc | as above, 20 samples | 0.00012 mV, 0.00071 uA | tt |
-| off_current | at most 2 uA at 125 C | 0.0041 uA | ff, 1.65 V, 125 C |
-| settling | at most 4 periods | 1.32 to 3.23; 4.40 missed | ss, 1.35 V, -40 C |
-| duty | 45 to 80 % | 44.5 to 69.6 %; no value | ff, 1.65 V, 125 C; ss, 1.35 V, -40 C |
-| rise, fall | at most 150 and 80 ps | 85 and 65 ps; no value | ss, 1.35 V, -40 C |
-| drive_power | at most 4.76 mW at 1.35 V, 125 C | 5.43 (ss), 6.57 (tt), 7.19 mW (ff) | |
+| g_high_weak, g_low_weak | within 60 mV of the rails at 1.35 V, 125 C | 11.1 mV short, 6.4 mV trough | tt, ss |
+| g_high | within 150 mV | 204 mV short; no value | tt, 1.35 V, -40 C; ss, 1.35 V, -40 C |
+| g_low | at most 150 mV | -27 mV at most; no value | ss, 1.35 V, -40 C |
+| duty | 45 to 80 % | 40.6 to 58.8 %; no value | 40.6 at ff, 1.65 V, 125 C; ss, 1.35 V, -40 C |
+| rise, fall | at most 80 ps | 66.7 and 69.9 ps; no value | ss, 1.35 V, 125 C; ss, 1.35 V, -40 C |
+| settling | at most 4 periods | 2.64; no value | ss, 1.35 V, 125 C; ss, 1.35 V, -40 C |
+| ready_gate | at most 50 mV | 0.14 mV | ss, 1.35 V, 125 C |
+| soft_start | at least 6 periods | 7.63 to 11.79 | ff, 1.65 V, -40 C to tt |
+| rest_gate, rest_current (and 20 samples) | 50 mV, 10 uA | 0.38 mV, 0.092 uA | ff, 1.65 V, 125 C |
+| off_current | at most 2 uA at 125 C | 0.10 uA | ff, 1.65 V, 125 C |
+| drive_power | at most 4.76 mW at 1.35 V, 125 C | 7.10 (ss), 7.78 (tt), 8.45 mW (ff) | out of reach |
 
-At ss, 1.35 V, -40 C the extracted chain does not switch G, and at ss, 1.35 V, 125 C G only
-falls to 0.28 V. The schematic switches at both. Removing the extraction's 39 coupling
-capacitors from the netlist brought the chain back at ss, 1.35 V, 125 C, and the capacitors on
-N2 alone (about 16 fF) made most of the difference: the first inverter's low-Vt pfet, 0.35 um
-long, has little drive to spare there. Making the first inverter and its replica 1.5 times wider
-brought back every corner but ss, 1.35 V, -40 C. The power budget of 4.76 mW at 1.35 V and 125 C
-(set by the design targets, architecture section 8) is not met: 5.43 mW at ss, and the layout's
-wiring adds about 14 % to the schematic's figures. In the stage, the switch's gate alone takes
-2.43 mW from an ideal square drive (`runs/driver-study`, variant IDEAL). Every chain tried that
-switched G at ss, 1.35 V, -40 C had a fan-out near 2 and took over 4.7 mW before layout; the
-attempts are in `runs/driver-study/attempts`. The crossings of process and resistor and
-capacitor extremes are in `runs/driver-crossings`.
+At ss, 1.35 V, -40 C the extracted chain does not switch G: G stays at VDD, and in the stage the
+switch stays on and the stack draws 91 mW through the feed. The schematic switches there. At
+that corner every inverter with a standard pfet has its trip point where both devices are in
+weak inversion (0.89 + 0.66 V of thresholds against 1.35 V), so only a full swing drives it, and
+the layout's wiring leaves the first two stages short of one. Three attempts failed
+(`runs/driver-cell/attempts`): the replica chain resized by four searches against the wiring, a
+self-biased first inverter, and an AC-coupled second inverter. G's duty also moves over the
+corners (40.6 % at ff, 1.65 V, 125 C, 58.8 % at ss, 1.35 V, 125 C), because the chain's DC gain
+carries the replica's offset to G far more than the carrier. With R and C extracted the spread
+grows to 35 to 66 %, and in the stage the cell then gives 5.14 dBm at ff, 1.35 V, 125 C
+(row wicpa:todo:driver_rc). The sign-off extracts capacitance only, because with R and C one
+stage run costs three times as much (runs/benchmark.md).
 
-We now hold the power row to be out of reach for any inverter chain into the 400 um switch
-(`runs/driver-power`, attempt 4). The switch's gate takes 2.85 mW at ff, 1.35 V, 125 C from an
-ideal square (2.73 mW in a hand calculation from the model card), which is 60 % of the budget. G must also come
-within about 60 mV of VDD at 1.35 V, 125 C, because an ideal drive 150 mV short already costs
-the stage 0.4 to 0.8 dB. A search of four- and three-inverter chains driven from an ideal 30 ps
-square, with no replica, input stage or wiring, found nothing under about 4.6 mW at ff, 1.35 V,
-125 C that still meets duty, edges and G's level at ss, 1.35 V, -40 C and 125 C. The cold corner
-limits the fan-out to about 2.5 a stage, and the hot one sizes the last stage. The replica, the
-input stage and the wiring add at least 0.5 mW more. The row therefore carries the four attempts
-as `out_of_reach` and stays unmet, with 7.19 mW at ff as its worst figure. Because the locked
-pending list has no row for the driver, its run ends SIGNOFF FAIL and stays out of CI. What
-would move the budget lies in the stage (a narrower thin switch) or in a gate drive that returns
-its charge, which was not tried.
+In the stage, with the extracted pair cas_400_760_gl and an ideal stiff 2.4 V cascode gate
+(`runs/driver-cell`, 20 settling and 40 measured periods), the cell extracted with R and C gives
+9.27 dBm, 34.6 % DE and 26.4 % PAE at ss, 1.35 V, 125 C with 5.66 mW of driver power. The
+first-draft chain gives 8.80 dBm and 22.8 % there with 9.69 mW, and an ideal pulse on G 9.90 dBm
+and 30.2 % with a stated 5.4 mW driver. The plan's aim at that corner is 9.5 dBm and 27 %.
+
+The layout folds XCV into four rows under XH, straps the combs of XP4, XN4, XH and XHF on
+metal2 and metal3, draws metal2 gate lines on the last inverter fed by a spine from N4, and
+puts VDD on metal4 and VSS on metal3 planes. The earlier single-row layout lost most of G's
+swing with R and C (G 512 mV short of VDD at ff, 1.35 V, 125 C, against 34 mV over it with
+capacitance only); most of what is left between the two extractions lies in the contact and
+diffusion resistance that Magic gives each finger's terminals, which wiring does not change.
 
 ## Results at the 13 corners
 

@@ -19,10 +19,10 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R9 | a pending row under a signoff check with nothing failing fails the run | held: `signoff/pending` holds `classe_stage:spec:*` rows only while their items fail (the layout is missing), and `signoff run` checks that; unbuilt parts are `wicpa:todo:ITEM` rows; `signoff lock` passes in `.ci/run` |
 | R10 | the later releases stand as open rows and hold back the first release | held: rows wicpa:todo:vga_driver and wicpa:todo:classe_diff |
 | R11 | build steps were several times three hours | held: the plan's eleven steps; this change is step 2 |
-| R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | held on the driver cell, outside CI: its supply is gated by the header XH (0.25 um long, against leakage) and bench `driver_off` measures 0.0041 uA at most at the 125 C corners, row off_current at most 2 uA (`signoff run signoff/classe_driver.toml`); the stage's own bench off is step 8 |
-| S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the stage's schematic (bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples, `signoff run signoff/classe_stage.toml`) and on the extracted driver cell, outside CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.21 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
+| R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | held on the driver cell in CI: both of its supplies are gated by pfet headers (XHF and XH, 0.25 and 0.2 um long) and bench `driver_off` measures at most 0.10 uA at the 125 C corners, row off_current at most 2 uA (`signoff run signoff/classe_driver.toml`); the stage's own bench off is build order step 11 |
+| S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the stage's schematic (bench `rest`, rows rest_current and rest_gate at 13 corners and 20 samples, `signoff run signoff/classe_stage.toml`) and on the extracted driver cell in CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.38 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage (worst 3.23 V, `signoff run signoff/classe_stage.toml`). The 5 V figure is the kit's: the SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model Information, gives 0 to 5.0 V across the capacitor (`runs/mim-cap`). The drawn series stack is the cell mim_s2_21p435 (bench mim_cap); the stage's layout is step 6 |
-| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `settle` fits the bias node's time constant (row settling, at most 4 periods), 1.55 periods at tt on the schematic and 1.74 extracted, against 1.39 in a hand calculation (`runs/driver-settling`), but on the extracted cell the chain does not switch at ss, 1.35 V, -40 C, and the row is missed there (4.40 periods) (row wicpa:todo:classe_driver); the stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
+| S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `drive` fits the time constants of N1 and of VDRV from the rest point (row settling, at most 4 periods): at most 2.64 periods on the extracted cell, but no value at ss, 1.35 V, -40 C, where the chain does not switch (row classe_driver:spec:settling). The stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
 
 ## The second review's cases, as they hold for the plan
 
@@ -56,7 +56,18 @@ commands and every figure are in `runs/review2/README.md`.
 |---|---|---|
 | C1 | the stack's drain charge exceeds the whole shunt C; a token MIM leaves open_shunt_cap uncaught | held as far as it can be: the extracted pair's charge and wiring are measured (`runs/pair-charge`), the sizing subtracts both and refuses a stack over the shunt C, and the stack was resized to 400 / 760 um (`runs/stack-study`). No MIM large enough for open_shunt_cap to fail vds_cascode leaves the power rows in reach (bare devices: about 40 % of the shunt C; with the wiring none of the sizes run), so the layout's MIM is at most the 0.044 pF left, and the fault stays listed (row wicpa:todo:fault_open_shunt_cap). The wiring's cost: with the extracted pair the stage misses pout and pae (row wicpa:todo:stack_extracted) |
 | C2 | a MIM stack's middle node cannot meet the four-period rule within loss | held: the ladder sets only the middle node's DC, and the stack's own capacitors hold its AC split, so the node is exempt from the four-period rule; its time constant is the ladder's 1.29 Mohm times one unit, 1.2 us for C0 (hand calculation, `runs/mim-cap`). The cell mim_s2_21p435 holds the middle node at VDD / 2 within 3 % at the three primitive corners (row mid_mim_s2_21p435, `signoff run signoff/primitives.toml`). The long run of the middle nodes in the stage waits for the stage's layout |
-| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met, recorded as out of reach: row drive_power of the driver cell (at most 4.76 mW at 1.35 V, 125 C) reads 5.43 mW at ss, 6.57 at tt and 7.19 at ff, extracted (`signoff run signoff/classe_driver.toml`). The switch's gate alone takes 2.85 mW at ff from an ideal square, and the least inverter chain found from an ideal input about 4.6 mW before its input stage and wiring (`runs/driver-power`). Four attempts are in `runs/driver-study/attempts` and stand as the row's `out_of_reach`; the stage's first-draft driver takes 0.47 of the stage's DC power. Rows wicpa:todo:classe_driver and wicpa:todo:design_targets |
+| C3 | the driver's share that the PAE targets allow is one sixth, not a third | measured, not met, recorded as out of reach: row drive_power of the driver cell (at most 4.76 mW at 1.35 V, 125 C) reads 7.10 mW at ss, 7.78 at tt and 8.45 at ff, extracted (`signoff run signoff/classe_driver.toml`). The switch's gate alone takes 2.85 mW at ff from an ideal square, and the least inverter chain found from an ideal input about 4.6 mW before its input stage and wiring (`runs/driver-power`). Four attempts are in `runs/driver-study/attempts` and stand as the row's `out_of_reach`; the stage's first-draft driver takes 0.47 of the stage's DC power. Rows classe_driver:spec:drive_power and wicpa:todo:design_targets |
 | C4 | the MIM unit count came from the wrong voltage | held on the schematic: two units in series for the shunt and for C0, vmim_max at most 3.23 V at every corner (`signoff run signoff/classe_stage.toml`); `MimArray` draws such stacks (cell mim_s2_21p435) |
-| C5 | a 0.5 mA rest limit could not show that G rests low | held on the stage's schematic (locked rows rest_current at 10 uA and rest_gate at 50 mV, 13 corners and 20 samples) and by the same limits on the extracted driver cell, outside CI (`signoff run signoff/classe_driver.toml`) |
+| C5 | a 0.5 mA rest limit could not show that G rests low | held on the stage's schematic (locked rows rest_current at 10 uA and rest_gate at 50 mV, 13 corners and 20 samples) and by the same limits on the extracted driver cell in CI (`signoff run signoff/classe_driver.toml`) |
 
+
+## The review of the plan's fourth revision
+
+Rows E2 and E4 of the fourth revision's review, with where each is held. E1, E3 and E5 belong
+to the cascode gate generator and the stage's move onto it (build order step 8), which are not
+built yet (row wicpa:todo:classe_gcbias).
+
+| id | finding, in short | held by |
+|---|---|---|
+| E2 | the first period after READY, and after the carrier returns, gives the highest drain voltage | the driver cell: until READY, N1 is held low and the last inverter's supply VDRV held at VSS, so no carrier reaches G (bench `hold`, row ready_gate, at most 50 mV at 13 corners; the planted fault ready_tied_high fails it); after READY, VDRV rises through a slow header gate and G's swing ramps up (bench `ready`, row soft_start, at least 6 periods from 10 to 90 % of the swing). In the stage with the extracted pair and a stiff 2.4 V GC at ff, 1.65 V, -40 C, DRAIN - MID stays at its settled value through the start with the soft start, peaks a little over it without, and peaks under 4.7 V when the carrier returns after 20 periods, so the ramp is applied at READY only (`runs/driver-cell`, start-up and carrier return) |
+| E4 | the generator's step needed the driver's later step | the driver cell has its READY input and soft start (ports RFIN EN READY VDD G VSS); its front runs from EN alone, so the generator can start before READY; the generator itself is the next step (row wicpa:todo:classe_gcbias) |

@@ -4,17 +4,18 @@ Here the stage runs its own `tran` bench with the driver cell `classe_driver` in
 cell drives G of the extracted pair cas_400_760_gl (R and C), and the cascode gate GC is an
 ideal, stiff 2.4 V source. The series C0 stack comes from the schematic. No shunt MIM is drawn,
 because the pair's own charge and wiring take its place (as in `runs/pair-redraw`). We compare
-the cell with the first-draft chain (its doubler removed) and with an ideal pulse on G.
+the cell, as schematic and as extracted with R and C or with C only, with the first-draft chain
+(its doubler removed) and with an ideal pulse on G.
 
-On its schematic the cell carries the stage at tt, ss, 1.35 V, 125 C and both 1.65 V corners. It
-misses the 9 dBm and 25 % PAE rows at ss, 1.35 V, -40 C (6.99 dBm) and ff, 1.35 V, 125 C
-(8.48 dBm). At the weak corner it gives 9.21 dBm and 26.1 % PAE, against 8.80 dBm and 22.8 %
-for the first-draft chain and 9.90 dBm and 30.2 % for an ideal pulse with a 5.4 mW driver. The
-cell's new layout landed while this study ran. Extracted, it does not carry the stage. With R
-and C its G swings to 0.82 V at tt, and at ss, 1.35 V, -40 C G stays at VDD with either
-extraction. The soft start keeps DRAIN - MID at its settled 3.09 V during start-up at
-ff, 1.65 V, -40 C. Without the soft start DRAIN - MID peaks at 3.36 V, and when the carrier
-returns after a gap it peaks at 3.61 V, both well under 4.7 V.
+At the weak corner (ss, 1.35 V, 125 C) the extracted cell with R and C gives 9.27 dBm and
+26.4 % PAE, against 8.80 dBm and 22.8 % for the first-draft chain and 9.90 dBm and 30.2 % for
+an ideal pulse with a 5.4 mW driver; the plan aims at 9.5 dBm and 27 %. The cell does not carry
+the stage everywhere. At ss, 1.35 V, -40 C G stays at VDD with either extraction, so the switch
+stays on and the stack draws 91 mW through the feed (`attempts/`). With R and C, G's duty moves
+from 35 to 66 % over the corners and the stage gives only 5.14 dBm at ff, 1.35 V, 125 C. The
+soft start keeps DRAIN - MID at its settled level through the start at ff, 1.65 V, -40 C, and
+when the carrier returns after 20 periods DRAIN - MID peaks at 3.38 V, under 4.7 V, so the
+ramp is applied at READY only.
 
 ## Harness
 
@@ -60,8 +61,8 @@ everywhere.
 A figure that is missing, printed twice or not a finite number stops the harness. The corner's
 readable figures are then printed on a `# failed` line. Each row ends with the run's CPU seconds
 and `inputs`, the first hex digits of the SHA-256 of the driver netlist, the stage netlist and
-the bench as read (e3b0c442, the empty text, where no driver netlist is read). Others were
-editing the driver during this work, so the rows record what they ran on.
+the bench as read (e3b0c442, the empty text, where no driver netlist is read), so the rows
+record what they ran on.
 
 `--study startup` and `--study return` use the bench's circuit up to `.control` and a control
 block of their own:
@@ -83,7 +84,7 @@ the cell's `parasitics` set, and runs `signoff extract` on the copy from the pro
 
 ## Results
 
-`run.sh` makes every file below (about 10 minutes on 6 cores):
+`run.sh` makes every file below (about 15 minutes on 6 cores):
 
     cd runs/driver-cell && ./run.sh
 
@@ -94,118 +95,112 @@ with C only (`extract.txt`). It runs `stage.py` at six corners on the cell's sch
 start-up runs go to `startup.txt` and the carrier return to `return.txt`. Each extracted driver
 is run at six corners (`tran_extracted.txt`). The run column below names the row of those files
 (study, driver, corner). The tables are from the run whose driver layout had SHA-256
-257670f8e24da595 (`extract.txt`), with driver schematic 168eb025, stage netlist f592d74f and
-bench 75406dca. `run.sh` exits 1 while any corner stops on a missing figure, which the extracted
-cell does now.
+7d95a0922a2d1ef8 (`extract.txt`), stage netlist f592d74f and bench 75406dca. `run.sh` exits 1
+because the corner ss_lv_cold stops on a missing figure with every driver netlist but the
+first-draft chain's.
 
-### Stage, driver cell schematic
+### Stage on the driver cell
 
-| run | Pout, dBm | DE, % | PAE, % | driver, mW | peak MID, V | peak DRAIN - MID, V | vmim_max, V | settle_db |
-|---|---|---|---|---|---|---|---|---|
-| tran cell tt | 11.28 | 47.3 | 34.8 | 8.78 | 1.39 | 2.15 | 2.42 | 0.0004 |
-| tran cell ss_lv_hot | 9.21 | 35.6 | 26.1 | 6.59 | 1.40 | 1.35 | 1.82 | 0.0013 |
-| tran cell ss_lv_cold | 6.99 | 32.5 | 22.4 | 4.70 | 1.30 | 1.21 | 1.55 | 0.0136 |
-| tran cell ff_lv_hot | 8.48 | 36.9 | 24.4 | 7.77 | 1.53 | 1.56 | 2.00 | 0.0005 |
-| tran cell ff_hv_cold | 12.11 | 53.2 | 37.4 | 11.62 | 1.46 | 3.09 | 2.94 | 0.0001 |
-| tran cell ff_hv_hot | 11.00 | 44.8 | 29.4 | 13.07 | 1.53 | 2.49 | 2.66 | 0.0000 |
-| tran draft ss_lv_hot | 8.80 | 35.4 | 22.8 | 9.69 | 1.42 | 1.25 | 1.76 | 0.0121 |
-| tran ideal ss_lv_hot | 9.90 | 38.6 | 36.6 (driver 0), 30.2 (5.4 mW) | 0 | 1.44 | 1.51 | 1.93 | 0.0000 |
+Rows marked failed stopped the harness because G never crossed vdd/2 in the window, so there is
+no duty figure. The other figures are those of the `# failed` line. The ideal pulse's PAE is
+36.6 % with no driver power and 30.2 % with a stated 5.4 mW (`pae_stated_pct`).
 
-The 30.2 % is `pae_stated_pct` of the same row, 100 (Pout - Pin) / (Pstage + 5.4 mW), where Pin
-is the bench's -3 dBm. The cell's 6.59 mW at the weak corner is above its own drive_power limit
-of 4.76 mW.
+| run | Pout, dBm | DE, % | PAE, % | driver, mW | peak MID, V | peak DRAIN - MID, V | G at the port, V | duty, % | rise / fall, ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tran cell tt | 11.00 | 46.8 | 34.0 | 8.69 | 1.40 | 2.03 | -0.070 to 1.534 | 49.0 | 50 / 51 |
+| tran cell ss_lv_hot | 8.65 | 34.5 | 24.6 | 6.53 | 1.41 | 1.21 | -0.047 to 1.344 | 54.9 | 58 / 71 |
+| tran cell ss_lv_cold | -5.90 | 7.6 | -3.3 | 3.98 | 1.32 | 0.45 | -0.077 to 0.929 | 32.8 | 52 / 49 |
+| tran cell ff_lv_hot | 8.11 | 36.5 | 23.6 | 7.65 | 1.53 | 1.42 | -0.029 to 1.347 | 47.0 | 50 / 56 |
+| tran cell ff_hv_cold | 11.87 | 53.0 | 36.8 | 11.46 | 1.45 | 2.94 | -0.058 to 1.700 | 44.1 | 40 / 38 |
+| tran cell ff_hv_hot | 10.56 | 44.3 | 28.2 | 12.83 | 1.53 | 2.25 | -0.035 to 1.669 | 42.2 | 41 / 46 |
+| tran draft ss_lv_hot | 8.80 | 35.4 | 22.8 | 9.69 | 1.42 | 1.25 | -0.084 to 1.409 | 52.2 | 60 / 47 |
+| tran ideal ss_lv_hot | 9.90 | 38.6 | 36.6 | -0.00 | 1.44 | 1.51 | 0.000 to 1.350 | 50.0 | 12 / 12 |
+| tran cell-rc tt | 9.98 | 43.6 | 30.1 | 8.62 | 1.41 | 1.69 | -0.051 to 1.408 | 45.6 | 57 / 65 |
+| tran cell-rc ss_lv_hot | 9.27 | 34.6 | 26.4 | 5.66 | 1.35 | 1.39 | 0.336 to 1.304 | 66.1 | 77 / 76 |
+| tran cell-rc ss_lv_cold, failed | -39.32 | 0.0 | -0.5 | 0.65 | 0.50 | 0.74 | 1.349 to 1.351 | none | 81 / 193 |
+| tran cell-rc ff_lv_hot | 5.14 | 27.9 | 14.8 | 6.99 | 1.53 | 0.81 | -0.012 to 1.138 | 35.6 | 53 / 68 |
+| tran cell-rc ff_hv_cold | 11.57 | 52.3 | 35.2 | 11.92 | 1.44 | 2.78 | -0.049 to 1.640 | 43.0 | 52 / 51 |
+| tran cell-rc ff_hv_hot | 9.19 | 40.7 | 23.4 | 12.89 | 1.55 | 1.73 | -0.020 to 1.501 | 34.6 | 46 / 58 |
+| tran cell-c tt | 10.89 | 46.5 | 32.6 | 9.78 | 1.40 | 1.98 | -0.065 to 1.524 | 48.6 | 51 / 55 |
+| tran cell-c ss_lv_hot | 8.99 | 35.1 | 25.1 | 7.04 | 1.39 | 1.28 | 0.006 to 1.339 | 58.2 | 63 / 74 |
+| tran cell-c ss_lv_cold, failed | -37.89 | 0.0 | -0.5 | 0.78 | 0.50 | 0.74 | 1.349 to 1.352 | none | 34 / 217 |
+| tran cell-c ff_lv_hot | 7.78 | 35.9 | 21.9 | 8.43 | 1.53 | 1.31 | -0.024 to 1.320 | 45.0 | 50 / 59 |
+| tran cell-c ff_hv_cold | 11.78 | 52.9 | 35.1 | 12.99 | 1.45 | 2.88 | -0.053 to 1.696 | 43.4 | 40 / 40 |
+| tran cell-c ff_hv_hot | 10.28 | 43.8 | 26.3 | 14.31 | 1.53 | 2.12 | -0.030 to 1.653 | 40.1 | 41 / 48 |
 
-G at the driver's output and at the far finger (port / far):
+The driver's power at the weak corner is 5.66 mW with R and C, 7.04 mW with C only and 6.53 mW
+on the schematic, against the plan's aim of 5.4 mW and the cell's own drive_power row of
+4.76 mW, which stays out of reach (`runs/driver-power`). The duty's spread over the corners
+comes from the replica bias: N1 rests below the first inverter's trip point by a width ratio,
+and the chain's DC gain carries that offset to G far more than the 0.3 V carrier does. The
+extraction's resistances shift that balance again, to 66 % at the weak corner and 35 % at
+ff, 1.35 V, 125 C. The replica's pfet of 17 um (two fingers of 8.5 um) was taken from runs of
+17 and 20 um with R and C in this harness: 20 um brought ff, 1.35 V, 125 C to 7.13 dBm but left
+G stuck near VDD at the weak corner (scratch runs, not kept); 21 um, the width before, left G
+stuck high there in the driver's own bench.
 
-| run | least, V | greatest, V | duty, % | rise 20-80 %, ps | fall 80-20 %, ps |
-|---|---|---|---|---|---|
-| tran cell tt | -0.072 / -0.069 | 1.540 / 1.531 | 51.1 / 51.5 | 50.6 / 57.0 | 51.8 / 50.8 |
-| tran cell ss_lv_hot | -0.033 / -0.032 | 1.364 / 1.358 | 58.7 / 59.1 | 61.2 / 67.3 | 70.0 / 68.5 |
-| tran cell ss_lv_cold | -0.054 / -0.053 | 1.175 / 1.159 | 50.3 / 50.9 | 62.5 / 65.2 | 79.6 / 76.0 |
-| tran cell ff_lv_hot | -0.027 / -0.025 | 1.361 / 1.353 | 50.2 / 50.5 | 51.6 / 58.0 | 56.5 / 55.7 |
-| tran cell ff_hv_cold | -0.060 / -0.057 | 1.703 / 1.688 | 46.3 / 46.6 | 40.7 / 49.5 | 38.5 / 37.7 |
-| tran cell ff_hv_hot | -0.036 / -0.037 | 1.680 / 1.668 | 46.0 / 46.3 | 42.2 / 48.9 | 46.5 / 46.5 |
-| tran draft ss_lv_hot | -0.084 / -0.080 | 1.409 / 1.400 | 52.2 / 52.6 | 60.4 / 66.3 | 47.2 / 46.4 |
-| tran ideal ss_lv_hot | 0 / -0.002 | 1.350 / 1.352 | 50.0 / 50.4 | 12.0 / 15.4 | 12.0 / 13.3 |
+G at the driver's output and at the far finger:
 
-The far finger adds 3 to 9 ps to the rising edge. Behind the cell or the chain it also loses
-6 to 16 mV of G's high level. At
-ss, 1.35 V, -40 C G reaches only 1.175 V, 87 % of VDD, and that corner gives the lowest output.
-At the weak corner the cell holds G high for 59 % of the period.
-
-### Stage, driver cell extracted
-
-Both extractions passed LVS (`extract.txt`). Rows marked failed stopped the harness because G
-never crossed vdd/2 in the window, so there is no duty figure. The other figures are those of the
-`# failed` line.
-
-| run | Pout, dBm | DE, % | PAE, % | driver, mW | G at the port, V | duty, % |
-|---|---|---|---|---|---|---|
-| tran cell-c tt | 11.32 | 47.4 | 34.1 | 9.71 | -0.065 to 1.536 | 51.6 |
-| tran cell-c ss_lv_hot | 10.18 | 34.8 | 27.2 | 6.49 | 0.280 to 1.389 | 71.6 |
-| tran cell-c ss_lv_cold, failed | -43.42 | 0.0 | -0.5 | 0.71 | 1.349 to 1.351 | none |
-| tran cell-c ff_lv_hot | 8.41 | 36.9 | 23.6 | 8.50 | -0.021 to 1.352 | 49.8 |
-| tran cell-c ff_hv_cold | 12.08 | 53.3 | 36.2 | 12.91 | -0.053 to 1.701 | 45.9 |
-| tran cell-c ff_hv_hot | 10.92 | 44.8 | 28.3 | 14.37 | -0.031 to 1.674 | 45.2 |
-| tran cell-rc tt | -16.76 | 1.8 | -7.1 | 5.55 | -0.032 to 0.817 | 9.7 |
-| tran cell-rc ss_lv_hot, failed | 8.04 | 18.3 | 15.2 | 3.97 | 0.802 to 1.288 | none |
-| tran cell-rc ss_lv_cold, failed | -47.37 | 0.0 | -0.5 | 0.54 | 1.349 to 1.350 | none |
-| tran cell-rc ff_lv_hot | -10.76 | 3.4 | -5.2 | 5.48 | 0.012 to 0.800 | 16.1 |
-| tran cell-rc ff_hv_cold | 1.33 | 19.7 | 5.7 | 8.23 | -0.017 to 0.992 | 14.3 |
-| tran cell-rc ff_hv_hot | 4.97 | 26.4 | 11.6 | 10.83 | 0.027 to 1.145 | 22.0 |
-
-At ss, 1.35 V, -40 C, with either extraction, G stays at VDD for the whole window and the stack
-draws 91 mW through the feed. We reran the kept C-only deck with per-period probes added (a
-scratch run, not in `run.sh`). N2 swings only from 0 to 0.90 V there, and G stays at VDD from the
-third period on. With R and C the stage misses 9 dBm at every corner. We computed the same Elmore
-figure on the driver's gate nets, in another R and C extraction of the same layout (`far_finger`
-with net n4 and so on). N4,
-which drives the last stage's 62 gate pieces, reads 269 ohm at its far piece against 24 ohm at
-the nearest, and N3 reads 139 against 41 ohm. So we suspect N4's wiring, but we have not shown
-it.
+| run | G's high level, port / far finger, V | rise, port / far, ps |
+|---|---|---|
+| tran cell tt | 1.534 / 1.524 | 50 / 56 |
+| tran cell ss_lv_hot | 1.344 / 1.337 | 58 / 64 |
+| tran cell ss_lv_cold | 0.929 / 0.925 | 52 / 54 |
+| tran cell ff_lv_hot | 1.347 / 1.337 | 50 / 56 |
+| tran cell ff_hv_cold | 1.700 / 1.685 | 40 / 49 |
+| tran cell ff_hv_hot | 1.669 / 1.655 | 41 / 48 |
+| tran draft ss_lv_hot | 1.409 / 1.400 | 60 / 66 |
+| tran ideal ss_lv_hot | 1.350 / 1.352 | 12 / 15 |
+| tran cell-rc tt | 1.408 / 1.400 | 57 / 63 |
+| tran cell-rc ss_lv_hot | 1.304 / 1.301 | 77 / 81 |
+| tran cell-rc ss_lv_cold, failed | 1.351 / 1.351 | 81 / 80 |
+| tran cell-rc ff_lv_hot | 1.138 / 1.115 | 53 / 56 |
+| tran cell-rc ff_hv_cold | 1.640 / 1.632 | 52 / 60 |
+| tran cell-rc ff_hv_hot | 1.501 / 1.480 | 46 / 51 |
+| tran cell-c tt | 1.524 / 1.515 | 51 / 57 |
+| tran cell-c ss_lv_hot | 1.339 / 1.334 | 63 / 69 |
+| tran cell-c ss_lv_cold, failed | 1.352 / 1.352 | 34 / 35 |
+| tran cell-c ff_lv_hot | 1.320 / 1.310 | 50 / 56 |
+| tran cell-c ff_hv_cold | 1.696 / 1.683 | 40 / 48 |
+| tran cell-c ff_hv_hot | 1.653 / 1.641 | 41 / 48 |
 
 ### Start-up, ff, 1.65 V, -40 C
 
 EN is high and the carrier is on from t = 0. READY is low in periods 0 to 4 and rises at the
-start of period 5, where period k runs from k to k + 1 carrier periods.
+start of period 5. These runs use the cell's schematic.
 
-| run | DRAIN, first 20 periods, V | DRAIN - MID, first 20, V | DRAIN, 60 periods, V | DRAIN - MID, 60, V | G's first swing |
-|---|---|---|---|---|---|
-| startup cell ff_hv_cold | 1.79 | 0.53 | 4.53 | 3.09 | period 21 (0.10 V), 90 % of 1.70 V in period 29 |
-| startup cell,no-soft-start ff_hv_cold | 4.81 | 3.36 | 4.81 | 3.36 | period 10 (0.95 V), 1.65 V in period 11 |
-| startup ideal ff_hv_cold | 5.73 | 4.22 | 5.73 | 4.22 | period 5, full swing |
-| settled, tran cell ff_hv_cold | | 3.09 | | | |
+| run | DRAIN, first 20 periods, V | DRAIN - MID, first 20, V | DRAIN, 60 periods, V | DRAIN - MID, 60, V |
+|---|---|---|---|---|
+| startup cell ff_hv_cold | 1.79 | 0.53 | 4.37 | 2.93 |
+| startup cell,no-soft-start ff_hv_cold | 4.64 | 3.20 | 4.64 | 3.20 |
+| startup ideal ff_hv_cold | 5.73 | 4.22 | 5.73 | 4.22 |
 
-With its soft start the cell moves G about 16 periods after READY and takes about 8 more to reach
-full swing. Within the first 20 periods after READY the stage has only begun to run, so those
-peaks are small. Over 60 periods DRAIN - MID never exceeds its settled
-3.09 V. Without the soft start DRAIN - MID overshoots to 3.36 V in period 13 and settles within
-about 4 periods. An ideal full-swing start on this stack gives 5.73 V on DRAIN and 4.22 V
-across the cascode. On the bare stack the design review's full-swing start gives 6.19 V and
-4.78 V. We quote those figures and did not rerun them.
+With its soft start the cell starts moving G about 16 periods after READY, and over 60 periods
+DRAIN - MID stays at its settled level. Without the soft start it overshoots to 3.20 V. An ideal
+full-swing start on this stack gives 5.73 V on DRAIN and 4.22 V across the cascode; on the bare
+stack the design review's full-swing start gives 6.19 V and 4.78 V (quoted, not rerun).
 
 ### Carrier return, ff, 1.65 V, -40 C
 
-| run | DRAIN - MID, last 10 periods before the stop, V | G while stopped, V | DRAIN after the return, V | DRAIN - MID after the return, V | MID after the return, V |
-|---|---|---|---|---|---|
-| return cell ff_hv_cold | 3.09 | at most 0.014 | 5.07 | 3.61 | 1.56 |
+| run | DRAIN - MID, last 10 periods before the stop, V | DRAIN after the return, V | DRAIN - MID after the return, V |
+|---|---|---|---|
+| return cell ff_hv_cold | 2.94 | 4.83 | 3.38 |
 
 The carrier stops at the end of period 19 and returns at the start of period 40. READY stays
 high, so the driver's supply stays up and G swings fully in the first period back. DRAIN - MID
-peaks at 3.61 V in period 41, 1.09 V under 4.7 V, and is back at 3.09 V by period 46.
+peaks at 3.38 V, 1.32 V under 4.7 V.
 
 ### Cost
 
-CPU seconds of each run (user plus system of `signoff sim` and its ngspice), with six runs at
-a time on a shared machine. One tran run alone took 46 s.
+CPU seconds of each run (user plus system of `signoff sim` and its ngspice), with six runs at a
+time on a shared machine.
 
 | runs | CPU, s |
 |---|---|
-| tran, cell schematic, draft or ideal (60 periods) | 54 to 68 |
-| startup (65 periods) | 60 to 70 |
-| return (60 periods) | 56 |
-| tran, cell extracted with C | 117 to 129 |
-| tran, cell extracted with R and C | 201 to 221 |
+| tran, cell schematic, draft or ideal (60 periods) | 85 to 92 |
+| startup and return (65 and 60 periods) | 86 to 103 |
+| tran, cell extracted with C | 105 to 122 |
+| tran, cell extracted with R and C | 327 to 359 |
 
 ## Not run
 

@@ -18,4 +18,4 @@ Output: `output.txt`.
 G rests low at every crossing. The crossings show nothing that the locked corners do not: the
 extracted chain stops at ss, 1.35 V, -40 C with either resistor and capacitor extreme, as it
 does at the locked corner, and at ss, 1.35 V, 125 C it leaves G 0.28 to 0.36 V above VSS. These cases are not added as corners of the driver's configuration, because the
-driver is not mended yet; they stand in row wicpa:todo:classe_driver.
+driver is not mended yet; they stood in row wicpa:todo:classe_driver then (since the driver cell's own rows in signoff/pending).

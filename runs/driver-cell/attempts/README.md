@@ -21,42 +21,13 @@ with each net's wiring capacitance from the first redraw's C-only extraction lum
 49.5 % duty and G 28 mV over VDD at ff, 1.35 V, 125 C, against 8.14 mW, 50.5 % and 34 mV from
 the extraction itself, and like the extraction it does not switch at ss_lv_cold.
 
-## Attempt 1: the replica-biased chain, resized against the wiring
+## The attempts
 
-`search.py` is a (1+1) search (fixed seeds 1 to 4, 70 to 80 trials of two candidates) over the
-widths of the four inverters, the replica following the first inverter, for the least power at
-ff, 1.35 V, 125 C with G's levels and duty held at ss_lv_cold, ss_lv_hot, tt_lv_cold and
-ff_lv_hot (logs `search-1.txt` to `search-4.txt`, one line per improvement as
-`ghigh/glow/duty/power` a corner). Three of the four never switched G at ss_lv_cold. The best,
-search 3, left G 447 mV short of VDD with its troughs at 157 mV and 45 % duty there (P1 57.3,
-N1 14.0, P2 38.9, N2 15.3, P3 68.8, N3 25.7, P4 237.2, N4 36.6 um), while ss_lv_hot held
-(21 mV, 32 mV, 60 %, 6.14 mW). Widening the first inverter and its replica together (1.5 and 2
-times), a front header of 200 fingers at 0.2 um, the front supply tied straight to VDD, and
-3 dBm in place of -3 dBm at the input each still left ss_lv_cold without a value (scratch runs
-of this harness, not kept).
-
-## Attempt 2: a self-biased first inverter
-
-The replica is replaced by a feedback resistor from N2 to N1 (res_high_po, 0.35 x 3 um), so
-that N2 centres on the first inverter's own trip point at every corner, with an offset resistor
-from N1 to VSS (res_xhigh_po, 0.35 x 30 um) for the rest state, and the second inverter made
-low-Vt at the first one's ratio, as the first-draft chain does. A six-inverter chain after the
-first-draft sizes (25 fF of wiring a node) was run as well. `variants.txt`: neither switches at
-ss_lv_cold, and the six-inverter chain runs at 78 % duty with G's troughs at 196 mV at
-tt_lv_cold. Without the offset resistor the rest state holds here but the chain does not switch
-at tt_lv_cold or ss_lv_hot either.
-
-## Attempt 3: an AC-coupled, self-biased second inverter
-
-The second inverter is fed through a 10 um MIM and biased by its own feedback resistor, with an
-offset resistor to VFRONT for the rest state, so that the first inverter's DC level no longer
-reaches it (`ac2.py`). With a standard pfet the second inverter's output swings only 0.27 to
-0.63 V at ss_lv_cold (its trip point lies in the weak-inversion band above); with a low-Vt pfet
-it switches at more corners but G rests high at four of five corners in `driver_rest`
-(`variants.txt`).
-
-A fourth variant puts three low-Vt inverters after the replica (`front.py`): it does not switch
-at ss or tt, 1.35 V.
+| record | what was tried |
+|---|---|
+| `1-replica-search.md` | the replica-biased chain resized against the wiring: four searches, wider front, stronger front supply, more input power |
+| `2-self-biased.md` | a self-biased first inverter with an offset resistor, a low-Vt second inverter, and a six-inverter chain |
+| `3-ac-coupled.md` | an AC-coupled, self-biased second inverter, and three low-Vt inverters after the replica |
 
 ## Files
 
