@@ -30,17 +30,7 @@ def read_table(path: Path) -> tuple[float, int, list[dict[str, float]]]:
         raise DriveError(f"{path.name}: the vdd or measured line is not numbers") from None
     if not (math.isfinite(vdd) and vdd > 0):
         raise DriveError(f"{path.name}: vdd {vdd} is not a supply")
-    rows = []
-    for number, fields in enumerate(lines[3:], start=4):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DriveError(f"{path.name} line {number}: not numbers: {' '.join(fields)}") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-            raise DriveError(f"{path.name} line {number}: expected {len(COLUMNS)} finite numbers")
-        if values[0] != len(rows):
-            raise DriveError(f"{path.name} line {number}: period {values[0]:g}, expected {len(rows)}")
-        rows.append(dict(zip(COLUMNS, values)))
+    rows = post.period_rows(lines[3:], 4, COLUMNS, path.name, DriveError)
     if len(rows) != end or not 0 < first < end:
         raise DriveError(f"{path.name}: {len(rows)} periods, the measured line says {first} to {end}")
     if first < LEAST_PERIODS:

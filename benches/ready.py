@@ -1,6 +1,5 @@
 """Figures of ready.sp's per-period table: G while READY is low, and the soft start's length."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -27,17 +26,7 @@ def read_table(path: Path) -> tuple[int, list[dict[str, float]]]:
         low = int(float(lines[0][1]))
     except (IndexError, ValueError):
         raise ReadyError(f"{path.name}: the ready line is not a number") from None
-    rows = []
-    for number, fields in enumerate(lines[2:], start=3):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ReadyError(f"{path.name} line {number}: not numbers: {' '.join(fields)}") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-            raise ReadyError(f"{path.name} line {number}: expected {len(COLUMNS)} finite numbers")
-        if values[0] != len(rows):
-            raise ReadyError(f"{path.name} line {number}: period {values[0]:g}, expected {len(rows)}")
-        rows.append(dict(zip(COLUMNS, values)))
+    rows = post.period_rows(lines[2:], 3, COLUMNS, path.name, ReadyError)
     if low < 1 or len(rows) < low + 2 * TAIL:
         raise ReadyError(f"{path.name}: {len(rows)} periods with READY low for {low}: too few")
     return low, rows
