@@ -2,8 +2,8 @@
 
 A Python library of SKY130 layout primitives for RF power amplifiers (multi-finger switch
 arrays, cascode pairs, power straps, cap_mim_m3_1 arrays with series stacks, p-tap and deep
-n-well guard rings and poly resistors), and the power-amplifier blocks built from them. The first release is one laid-out class E output stage
-with its driver at 2.44 GHz into 50 ohm, for 2.4 GHz sensor-node transmitters on a 1.35-1.65 V
+n-well guard rings and poly resistors), and the power-amplifier blocks built from them. The
+first release is one laid-out class E output stage with its driver at 2.44 GHz into 50 ohm, for 2.4 GHz sensor-node transmitters on a 1.35-1.65 V
 rail, -40 to 125 C, signed off over corners and mismatch after extraction. The specification is
 locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml`,
 `signoff/classe_gcbias.limits.toml` and `signoff/primitives.limits.toml`.
@@ -37,10 +37,10 @@ locked in `signoff/classe_stage.limits.toml`, `signoff/classe_driver.limits.toml
   `signoff/classe_driver.toml` with benches `drive`, `hold`, `ready`, `driver_rest` and
   `driver_off`. Until READY rises no carrier reaches G, and after it G's swing ramps up over
   several carrier periods. Its run ends SIGNOFF OPEN: the power row is out of reach for an
-  inverter chain into the 400 um switch (`runs/driver-power`), and at ss, 1.35 V, -40 C the
-  extracted chain does not switch G (`runs/driver-cell/attempts`). With R and C extracted (the
-  sign-off extracts capacitance only, for its cost) the chain misses its rows at more corners
-  (`runs/driver-cell`). The stage is not on the cell yet (row wicpa:todo:classe_stage).
+  inverter chain into the 400 um switch (`runs/driver-power`), at ss, 1.35 V, -40 C the
+  extracted chain does not switch G (`runs/driver-cell/attempts`), and G's duty falls to 40.6 %
+  against 45 % at four other corners. With R and C extracted (the sign-off extracts capacitance
+  only, for its cost) the chain misses its rows at more corners (`runs/driver-cell`). The stage is not on the cell yet (row wicpa:todo:classe_stage).
 
 Everything else of the specification (the layout of the stage, the bands and power-down benches, most faults and the views) is not built yet
 and stands as a row of `signoff/pending`, which CI prints. Every binding row of the stage is met on the
