@@ -6,10 +6,11 @@ and whole sign-off are not measured here (row wicpa:todo:benchmark).
 
 ## Driver cell
 
-`/usr/bin/time -v signoff run signoff/classe_driver.toml`, on the commit that added this file
-(8 cores, one ngspice thread a run): 623.7 s user and 53.5 s system, 11.3 CPU minutes, 1 min
-54 s of wall time. The issue's budget for this run is 12 CPU minutes. The run ends SIGNOFF FAIL
-until `signoff/pending` lists its misses; with them it ends SIGNOFF OPEN at the same cost.
+`/usr/bin/time signoff run signoff/classe_driver.toml` on 8 cores, one ngspice thread a run,
+twice on the layout and benches of the commit that added this file: 623.7 s user and 53.5 s
+system (11.3 CPU minutes, 1 min 54 s of wall time), and, once `signoff/pending` listed its
+misses, 568.4 s and 50.2 s (10.3 CPU minutes, 1 min 44 s), a run that ended SIGNOFF OPEN. The
+budget for this run is 12 CPU minutes.
 
 Elements of the netlists that the benches simulate, as signoff extracts them (capacitance only):
 
