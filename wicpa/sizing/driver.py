@@ -49,7 +49,7 @@ RS = ("res_high_po", 0.35, 1.0)      # OFF to HG
 
 
 def arrays(thin_um: float = SWITCH_UM) -> dict[str, tuple[str, float, int, float]]:
-    """Every array of the driver, the last two inverters scaled to a THIN_UM switch (even fingers)."""
+    """Every array of the driver, the last inverter scaled to a THIN_UM switch (even fingers)."""
     if thin_um <= 0:
         raise SizingError(f"switch width {thin_um} um: must be positive")
     out = dict(ARRAYS)

@@ -276,8 +276,10 @@ and XN4 holding G low, and the last inverter's supply VDRV is held at VSS by XVD
 that is off. When READY rises, OFF falls at once, but the header's gate HG falls through XRS
 (about 1.8 kohm) against XH's gate and the Miller capacitor XCM from VDRV. As the header turns
 on, VDRV's rise couples back onto HG and slows it, so VDRV and with it G's swing rise over
-several carrier periods rather than in one. G's swing starts 11 to 40 periods after READY,
-later at the slow corners, where the header's threshold lies further from VDD. The soft start
+several carrier periods rather than in one. G's swing starts 11 to 40 periods after READY
+(an 83-period run of bench `ready` on this layout at 13 corners, before the bench was cut to
+58 periods; scratch, not kept), later at the slow corners, where the header's threshold lies
+further from VDD. The soft start
 is not applied when the carrier returns after a loss: in the stage with the extracted pair at
 ff, 1.65 V, -40 C, DRAIN - MID peaks at 3.38 V on the carrier's return, under the plan's 4.7 V,
 against 4.22 V for a full-swing start from rest (`runs/driver-cell`).
@@ -285,8 +287,8 @@ against 4.22 V for a full-swing start from rest (`runs/driver-cell`).
 Bench `ready` holds READY low for three periods with the carrier on and then raises it. Each
 period's G extremes go to a table, and `benches/ready.py` reads the ramp as the periods from
 10 to 90 % of G's settled swing, between whole periods by straight lines. At tt in the sign-off
-run it reads 11.79 periods. The same run's G waveform (`wrdata` of v(g), swings taken per
-period in numpy) first reaches 10 % of its 1.58 V swing in the 24th period after READY and
+run it reads 11.79 periods. The same run's G waveform (its deck rerun with `wrdata` of v(g)
+added, swings taken per period in numpy; a scratch reading, not kept) first reaches 10 % of its 1.58 V swing in the 24th period after READY and
 90 % in the 35th, a count of 11 whole periods. Bench `hold` gives G's peak while READY is low,
 and the planted fault ready_tied_high (the NAND takes EN in READY's place) fails its row.
 
@@ -307,6 +309,11 @@ and extraction pass, the fault is caught, and the run ends SIGNOFF OPEN.
 | rest_gate, rest_current (and 20 samples) | 50 mV, 10 uA | 0.38 mV, 0.092 uA | ff, 1.65 V, 125 C |
 | off_current | at most 2 uA at 125 C | 0.10 uA | ff, 1.65 V, 125 C |
 | drive_power | at most 4.76 mW at 1.35 V, 125 C | 7.10 (ss), 7.78 (tt), 8.45 mW (ff) | out of reach |
+
+The power row stays out of reach for an inverter chain into the 400 um switch: the switch's gate
+alone takes 2.85 mW at ff, 1.35 V, 125 C from an ideal square, and the least chain found from an
+ideal input about 4.6 mW before its input stage and wiring (`runs/driver-power`, four attempts
+in `runs/driver-study/attempts`).
 
 At ss, 1.35 V, -40 C the extracted chain does not switch G: G stays at VDD, and in the stage the
 switch stays on and the stack draws 91 mW through the feed. The schematic switches there. At
@@ -331,7 +338,8 @@ The layout folds XCV into four rows under XH, straps the combs of XP4, XN4, XH a
 metal2 and metal3, draws metal2 gate lines on the last inverter fed by a spine from N4, and
 puts VDD on metal4 and VSS on metal3 planes. The earlier single-row layout lost most of G's
 swing with R and C (G 512 mV short of VDD at ff, 1.35 V, 125 C, against 34 mV over it with
-capacitance only); most of what is left between the two extractions lies in the contact and
+capacitance only, bench `drive` through `runs/driver-cell/attempts/bench.py` on that layout's
+two extractions; scratch runs, not kept); most of what is left between the two extractions lies in the contact and
 diffusion resistance that Magic gives each finger's terminals, which wiring does not change.
 
 ## Results at the 13 corners

@@ -96,8 +96,8 @@ start-up runs go to `startup.txt` and the carrier return to `return.txt`. Each e
 is run at six corners (`tran_extracted.txt`). The run column below names the row of those files
 (study, driver, corner). The tables are from the run whose driver layout had SHA-256
 7d95a0922a2d1ef8 (`extract.txt`), stage netlist f592d74f and bench 75406dca. `run.sh` exits 1
-because the corner ss_lv_cold stops on a missing figure with every driver netlist but the
-first-draft chain's.
+because at ss_lv_cold both extractions of the cell stop on a missing figure (G never crosses
+vdd/2 there).
 
 ### Stage on the driver cell
 
