@@ -302,7 +302,7 @@ and extraction pass, the fault is caught, and the run ends SIGNOFF OPEN.
 | g_high | within 150 mV | 204 mV short; no value | tt, 1.35 V, -40 C; ss, 1.35 V, -40 C |
 | g_low | at most 150 mV | -27 mV at most; no value | ss, 1.35 V, -40 C |
 | duty | 45 to 80 % | 40.6 to 58.8 %; no value | 40.6 at ff, 1.65 V, 125 C; ss, 1.35 V, -40 C |
-| rise, fall | at most 80 ps | 66.7 and 69.9 ps; no value | ss, 1.35 V, 125 C; ss, 1.35 V, -40 C |
+| rise, fall (20 to 80 % of G's swing) | at most 80 ps | 66.7 and 69.9 ps; no value | ss, 1.35 V, 125 C; ss, 1.35 V, -40 C |
 | settling | at most 4 periods | 2.64; no value | ss, 1.35 V, 125 C; ss, 1.35 V, -40 C |
 | ready_gate | at most 50 mV | 0.14 mV | ss, 1.35 V, 125 C |
 | soft_start | at least 6 periods | 7.63 to 11.79 | ff, 1.65 V, -40 C to tt |
@@ -384,8 +384,9 @@ only because there is no layout.
 The margins of vds_switch, pae and pout are thin, and the extracted stack takes them away (the
 stack section above). The mismatch samples are run at tt only, as the specification asks, and
 they move Pout by 0.06 dB. The G-rests-low margin is set by XROFF's offset of about 13 mV
-against the trip-point mismatch of the first two inverters. It held in all 20 samples, but the
-margin was not measured as a number of sigma.
+against the trip-point mismatch of the first two inverters. It holds in the 20 samples at tt.
+At 1.35 V, -40 C it fails in some mismatch samples: G rests high and the stack draws DC from
+the DRAIN supply until the carrier starts.
 
 At ss, 1.35 V, 125 C the driver takes 10.1 mW against the stage's 21.7 mW, a share of 0.47. The
 measured efficiencies allow at most DE / PAE - 1 = 41.1 / 26.4 - 1 = 0.56, and the plan's
@@ -423,7 +424,7 @@ at every corner. The results are in `runs/design-study/variants.txt`.
 No layout of the stage, so no DRC, LVS or extraction of it; the layout rows stay pending. The
 stack alone was extracted and run in the stage at three corners (`runs/stack-study`); the
 extracted stage at every corner takes about 25 minutes a batch of three and is not part of CI.
-The benches band and off (stretch rows flatness and leakage) are not written. The thin-only
-halving case is not built. The driver cell's configuration runs outside CI and ends SIGNOFF FAIL
-(Driver cell, above). The tuning runs that chose the feed, x0 and
-the first draft's driver taper were run in scratch copies and are not committed.
+The benches band and off (stretch rows flatness and leakage) are not written; with EN low the
+schematic stage fails leakage at 125 C (the first-draft driver's header XH leaks). The thin-only
+halving case is not built. The tuning runs that chose the feed, x0 and the first draft's driver
+taper were run in scratch copies and are not committed.
