@@ -20,7 +20,7 @@ the project holds it yet; such items stand as rows of `signoff/pending`.
 | R10 | the later releases stand as open rows and hold back the first release | held: rows wicpa:todo:vga_driver and wicpa:todo:classe_diff |
 | R11 | build steps were several times three hours | held: the plan's eleven steps; this change is step 2 |
 | R12 | the driver's last pfet leaks from VDD in power-down; driver supply gated | held on the driver cell in CI: both of its supplies are gated by pfet headers (XHF and XH, 0.25 and 0.2 um long) and bench `driver_off` measures at most 0.10 uA at the 125 C corners, row off_current at most 2 uA (`signoff run signoff/classe_driver.toml`); the stage's own bench off is build order step 11 |
-| S1 | with EN high and no carrier, G rests high and the stack draws DC | on the stage's schematic (bench `rest`, rows rest_current and rest_gate, `signoff run signoff/classe_stage.toml`), held at the 13 corners and in the 20 samples at tt; failing in some mismatch samples at 1.35 V, -40 C (first-draft driver). Held on the extracted driver cell in CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.38 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
+| S1 | with EN high and no carrier, G rests high and the stack draws DC | held on the stage's schematic at the 13 corners and in the 20 samples at tt (bench `rest`, rows rest_current and rest_gate, `signoff run signoff/classe_stage.toml`); failing in some mismatch samples at 1.35 V, -40 C (first-draft driver). Held on the extracted driver cell in CI: bench `driver_rest`, rows rest_gate, rest_current and their 20-sample forms, G at most 0.38 mV and the pair's drain 0.092 uA (`signoff run signoff/classe_driver.toml`) |
 | S2 | the MIM capacitors see more than 5 V, and no row measures it | held on the schematic: shunt and series capacitors are two units in series with 1 Mohm ladders, `tran` prints vmim_max over every MIM unit of the block, row mim_voltage (worst 3.23 V, `signoff run signoff/classe_stage.toml`). The 5 V figure is the kit's: the SkyWater SKY130 PDK documentation, Device Details, MiM capacitors, section Spice Model Information, gives 0 to 5.0 V across the capacitor (`runs/mim-cap`). The drawn series stack is the cell mim_s2_21p435 (bench mim_cap); the stage's layout is step 6 |
 | S3 | settle_db passes while the driver's self-bias still drifts | partly held: the driver cell biases its first inverter from a replica, with no feedback resistor; bench `drive` fits the time constants of N1 and of VDRV from the rest point (row settling, at most 4 periods): at most 2.64 periods on the extracted cell, but no value at ss, 1.35 V, -40 C, where the chain does not switch (row classe_driver:spec:settling). The stage's cascode gate doubler still settles in 24.6 periods (`runs/bias-settling`, row wicpa:todo:tran_budget) |
 
